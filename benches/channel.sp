@@ -1,0 +1,21 @@
+* channel   5 kHz tone through the whole channel at code 12
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/catchop_analog.spice
+.include $ROOT/spice/bridge.spice
+.include $ROOT/spice/fixture.spice
+
+VDD   vdd 0 pwl(0 0 2u {vdd})
+VDDD  vddd 0 pwl(0 0 2u {vddd})
+VSIG  sig 0 sin(0 10m 5k)
+xfix  sig 0 vdd vddd outp outn dec fixture code=12
+
+* trtol=1 keeps the clock edges from stalling the step control at the fast corner
+.options method=gear reltol=1e-4 trtol=1
+.control
+save outp outn
+tran 5n 220u  0 20n uic
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v(outp) v(outn)
+.endc
+.end

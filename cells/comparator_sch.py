@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# comparator_sch.py   types out averager, preamp and strongarm schematics
+# ---------------------------------------------------------------------------
+"""Each cell is a list of rows of devices. Run from the project root; it
+rewrites cells/averager.sch, cells/preamp.sch and cells/strongarm.sch."""
+
+from sheet import draw, mim, nmos, pmos, resistor, wire
+
+
+def gate(name, a, b, on, off, note):
+    """Minimum transmission gate between a and b, conducting while `on` is high."""
+    return [nmos("M%sN" % name, a, on, b, 0.5, 0.5, note),
+            pmos("M%sP" % name, a, off, b, 0.5, 0.5, "pairs with M%sN, cancels injection" % name)]
+
+
+# ---------------------------------------------------------------------------
+# averager: two rhigh and cap_cmim poles per side
+# ---------------------------------------------------------------------------
+def averager():
+    rows = []
+    for side, (entry, middle, out, first) in enumerate([("INP", "MP", "OUTP", 1), ("INN", "MN", "OUTN", 4)]):
+        rows.append([
+            resistor("R%d" % (1 + 2 * side), entry, middle, 63.28, "0.95 MOhm, first pole", bends=9),
+            mim("C%d" % first, middle, "VSS", 103.3, "16 pF, half of first pole"),
+            mim("C%d" % (first + 1), middle, "VSS", 103.3, "16 pF, half of first pole"),
+            resistor("R%d" % (2 + 2 * side), middle, out, 127.58, "3.8 MOhm, second pole, light load on first",
+                     bends=19),
+            mim("C%d" % (first + 2), out, "VSS", 73.0, "8 pF, second pole, kT/C 23 uV")])
+    draw("cells/averager.sch", "averager.sch   two-pole rhigh and cap_cmim averager",
+         "Typed out by cells/comparator_sch.py, edit that script. Sections of 0.95 MOhm with 32 pF\n"
+         "and 3.8 MOhm with 8 pF, natural frequency 5 kHz. It ends on the preamplifier's gates.",
+         [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("iopin", "VSS")], rows)
+
+
+# ---------------------------------------------------------------------------
+# preamp: input switches, two resistor-loaded stages, offset storage
+# ---------------------------------------------------------------------------
+def preamp():
+    load = "165 kOhm rppd, stage gain 23, 10% spread"
+    rows = [
+        gate("1", "INP", "GP", "AZB", "AZ", "minimum, charge pumped into averager")
+        + gate("2", "INN", "GN", "AZB", "AZ", "minimum, charge pumped into averager")
+        + gate("3", "GP", "VREF", "AZ", "AZB", "zero input during AZ")
+        + gate("4", "GN", "VREF", "AZ", "AZB", "zero input during AZ"),
+        [nmos("M5", "A1N", "GP", "T1", 40, 1, "weak inversion for gm, 1.1 mV sigma", fingers=4),
+         nmos("M6", "A1P", "GN", "T1", 40, 1, "weak inversion for gm, 1.1 mV sigma", fingers=4),
+         nmos("M7", "T1", "IBN", "VSS", 8, 2, "tail 20 uA", fingers=2),
+         nmos("M8", "IBN", "IBN", "VSS", 4, 2, "10 uA diode, mirror reference"),
+         resistor("R1", "VDD", "A1P", 63.0, load, bends=9, model="rppd"),
+         resistor("R2", "VDD", "A1N", 63.0, load, bends=9, model="rppd")],
+        [mim("C1", "B1P", "A1P", 36.5, "2 pF, stores stage 1 offset, 0.85 of signal to stage 2"),
+         mim("C2", "B1N", "A1N", 36.5, "2 pF, stores stage 1 offset, 0.85 of signal to stage 2")]
+        + gate("9", "B1P", "VREF", "AZ", "AZB", "reset to VREF, injection /25")
+        + gate("10", "B1N", "VREF", "AZ", "AZB", "reset to VREF, injection /25"),
+        [nmos("M11", "A2N", "B1P", "T2", 40, 1, "same as first stage", fingers=4),
+         nmos("M12", "A2P", "B1N", "T2", 40, 1, "same as first stage", fingers=4),
+         nmos("M13", "T2", "IBN", "VSS", 8, 2, "tail 20 uA", fingers=2),
+         resistor("R3", "VDD", "A2P", 63.0, load, bends=9, model="rppd"),
+         resistor("R4", "VDD", "A2N", 63.0, load, bends=9, model="rppd")],
+        [mim("C3", "OUTP", "A2P", 36.5, "2 pF, stores stage 2 offset"),
+         mim("C4", "OUTN", "A2N", 36.5, "2 pF, stores stage 2 offset"),
+         mim("C5", "A2P", "VSS", 25.8, "1 pF, holds OUTP against strongarm kickback"),
+         mim("C6", "A2N", "VSS", 25.8, "1 pF, holds OUTN against strongarm kickback")]
+        + gate("14", "OUTP", "VREF", "AZ", "AZB", "reset to strongarm input common mode")
+        + gate("15", "OUTN", "VREF", "AZ", "AZB", "reset to strongarm input common mode"),
+        [wire("Cw1", "GP", "3f"), wire("Cw2", "GN", "3f"), wire("Cw3", "B1P", "3f"), wire("Cw4", "B1N", "3f"),
+         wire("Cw5", "A1P", "5f"), wire("Cw6", "A1N", "5f")],
+    ]
+    draw("cells/preamp.sch", "preamp.sch   auto-zeroed preamplifier, output offset storage",
+         "Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw6 are estimated wire loads.",
+         [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "AZ"), ("ipin", "AZB"),
+          ("ipin", "VREF"), ("ipin", "IBN"), ("iopin", "VDD"), ("iopin", "VSS")], rows)
+
+
+# ---------------------------------------------------------------------------
+# strongarm: latch, then NOR set-reset latch
+# ---------------------------------------------------------------------------
+def strongarm():
+    rows = [
+        [nmos("M1", "DP", "INP", "TAIL", 8, 1, "offset 3.5 mV sigma, divided by preamp gain"),
+         nmos("M2", "DN", "INN", "TAIL", 8, 1, "offset 3.5 mV sigma, divided by preamp gain"),
+         nmos("M3", "TAIL", "CLK", "VSS", 4, 0.5, "tail switch"),
+         nmos("M4", "XP", "XN", "DP", 2, 0.5, "regeneration"),
+         nmos("M5", "XN", "XP", "DN", 2, 0.5, "regeneration")],
+        [pmos("M6", "XP", "XN", "VDD", 2, 0.5, "regeneration"),
+         pmos("M7", "XN", "XP", "VDD", 2, 0.5, "regeneration"),
+         pmos("M8", "XP", "CLK", "VDD", 1, 0.5, "precharge"),
+         pmos("M9", "XN", "CLK", "VDD", 1, 0.5, "precharge"),
+         pmos("M10", "DP", "CLK", "VDD", 1, 0.5, "precharge, clears memory"),
+         pmos("M11", "DN", "CLK", "VDD", 1, 0.5, "precharge, clears memory")],
+        [pmos("M12", "SP", "XP", "VDD", 1, 0.5, "buffer, equal load on XP and XN"),
+         nmos("M13", "SP", "XP", "VSS", 1, 0.5, "buffer, equal load on XP and XN"),
+         pmos("M14", "SN", "XN", "VDD", 1, 0.5, "buffer, equal load on XP and XN"),
+         nmos("M15", "SN", "XN", "VSS", 1, 0.5, "buffer, equal load on XP and XN")],
+        [pmos("M16", "S1", "SN", "VDD", 1, 0.5, "NOR, clears Q on SN"),
+         pmos("M17", "Q", "QB", "S1", 1, 0.5, "NOR"),
+         nmos("M18", "Q", "SN", "VSS", 1, 0.5, "NOR"),
+         nmos("M19", "Q", "QB", "VSS", 1, 0.5, "NOR")],
+        [pmos("M20", "S2", "SP", "VDD", 1, 0.5, "NOR, sets Q on SP"),
+         pmos("M21", "QB", "Q", "S2", 1, 0.5, "NOR"),
+         nmos("M22", "QB", "SP", "VSS", 1, 0.5, "NOR"),
+         nmos("M23", "QB", "Q", "VSS", 1, 0.5, "NOR")],
+        [wire("Cw1", "XP", "3f"), wire("Cw2", "XN", "3f"), wire("Cw3", "DP", "2f"), wire("Cw4", "DN", "2f")],
+    ]
+    draw("cells/strongarm.sch", "strongarm.sch   StrongARM latch with set-reset latch",
+         "Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw4 are estimated wire loads.",
+         [("ipin", "INP"), ("ipin", "INN"), ("ipin", "CLK"), ("opin", "Q"), ("opin", "QB"), ("iopin", "VDD"),
+          ("iopin", "VSS")], rows)
+
+
+if __name__ == "__main__":
+    averager()
+    preamp()
+    strongarm()

@@ -1,0 +1,139 @@
+=========================
+catchop design review
+=========================
+
+1. Scope
+========
+
+The plan of catchop was reviewed before any design work against the
+specification and its locked limits, by reading and hand calculation; no
+circuit was simulated then. A second reading of the plan and the
+specification added four cases (C1 to C4). The table below keeps each
+finding in short form with its severity, the fix that the plan or the design
+took, and the bench or run that now covers it. The bench names refer to
+``signoff/catchop.toml``; a case that no bench covers yet is listed in
+``signoff/pending`` or in section 3.
+
+2. Findings
+===========
+
+The findings and their present coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CAL joined both amplifier inputs through two switch resistances, so a
+       pilot large enough to move the CAL offset needed picocoulombs per edge,
+       which slewed the input pair.
+     - blocker
+     - In CAL both modulator inputs are fed from BP through R_cal while the
+       modulator keeps switching. The pilot is a 70 fF cap_cmim on AP, and
+       4 pF on each amplifier input holds its kick near 50 mV.
+     - cal bench prints the CAL output at every trial code. The pilot span,
+       the peak kick and the run with a doubled pilot are not run yet
+       (section 3).
+   * - 2
+     - Without a source pole in CAL, the CAL null came 1.3 to 5 codes ahead
+       of the normal-mode null.
+     - major
+     - R_cal (3.2 kOhm with its switch) gives the CAL path the DM source pole
+       of the 4.3 kOhm bridge, including the input capacitors.
+     - cal bench at 2, 4.3 and 8 kOhm (found code and offset). The null-code
+       sweeps are not run yet (section 3).
+   * - 3
+     - The null is the median of the chain's impulse response, 143 to 193 ns
+       for an 80 ns shaper, beyond a line that shortens at 3.0 V. An end code
+       was not flagged.
+     - major
+     - 60 ns shaper and 2 to 3 MHz loop for a typical null near code 12. The
+       line's current comes from VDD over rppd into cap_cmim loads. The search
+       prints SAT at code 0 or 31.
+     - delay_line bench at every corner (code 0, 12, 31, monotonic); cal
+       bench prints found_code and sat.
+   * - 4
+     - Comparator offset of 0.5 mV with B moved the found code by 3.6 codes.
+     - blocker
+     - Auto-zeroed two-stage preamplifier with output offset storage ahead of
+       the StrongARM.
+     - comparator bench (offset over three mismatch samples).
+   * - 5
+     - The offset budget left out the terms that scale with the natural spike
+       A_n.
+     - blocker
+     - A_n and B are budgeted; the residual is measured directly.
+     - cal bench prints offset_uv and offset_code12_uv side by side.
+   * - 6
+     - The gain was centred high once the real demodulation loss and the
+       unloaded averager are counted.
+     - major
+     - 1 + Rf/Rg = 21.2 from the simulated amplifier; both pairs take their
+       tails from one mirror.
+     - gain row (cal bench) at every corner; amp_loop prints gain_db.
+   * - 7
+     - At power-up the feedback pair carries no current and the outputs could
+       rest at VSS.
+     - major
+     - The CMFB drives the whole first-stage load.
+     - startup bench (ramp and both rails) at every corner; amp_startup.
+   * - 8
+     - A full transistor calibration costs far more CPU than CI has.
+     - blocker
+     - The cal bench follows the search in short CAL steps with the averager
+       preset; the full calibration with the logic is a later make target.
+     - cal bench; CPU figures in the README.
+   * - 9
+     - reltol of 1e-3 leaves millivolts of error on a 2 V node, more than the
+       0.4 mV that 20 uV gives at the output.
+     - major
+     - Offset benches run at reltol 1e-4.
+     - The run at half the reltol is not made yet (section 3).
+   * - 10
+     - 1 nV/rtHz after the amplifier forced 640 pF of cap_cmim.
+     - minor
+     - 3 nV/rtHz after the amplifier, shaper plus output R of 100 kOhm per
+       side.
+     - noise bench at every corner.
+   * - C1
+     - A 51% clock leaves amplifier offset times (2D - 1), 20 uV for 1 mV and
+       50 ns, which the delay code cannot cancel.
+     - major
+     - CLK high time is specified as 2.5 us +-5 ns in the README port table.
+     - cal bench with ``--at clkhigh=2.505u`` (section 3 gives the run).
+   * - C2
+     - With A_n taken as the offset at zero delay, the slope near the null is
+       0.073 A_n per code, not 0.038, so blocks within budget could miss
+       20 uV.
+     - major
+     - The residual is measured on transistors at the found code rather than
+       built from the budget; the slope comes from the null-code sweep.
+     - offset rows (cal bench). The sweep is not run yet.
+   * - C3
+     - The preamplifier's switched input charge builds an offset on the
+       averager that a preset bench hides.
+     - major
+     - Not fixed. The cal bench at typical shows a decision threshold of
+       about +0.5 mV at the channel output (a trial at +418 uV decided low).
+     - Listed in ``signoff/pending`` as comparator_input_charge.
+   * - C4
+     - The sense of the comparator decision was not defined, so logic and
+       transistors could disagree.
+     - major
+     - DEC high means the delay is too short and the bit is kept. The pilot
+       sits on AP and is driven by M in CAL.
+     - cal bench uses this sense. The cosimulation with the search logic is
+       not built (``signoff/pending``).
+
+3. Runs not yet made
+====================
+
+The pilot span and peak kick over the code range, the run with the pilot
+capacitor doubled, the CAL and normal-mode null codes at 2, 4.3 and 8 kOhm,
+and the cal bench at half its reltol are not run yet. They stand in
+``signoff/pending`` under design_review_runs.

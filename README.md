@@ -1,0 +1,124 @@
+# catchop
+
+catchop is a chopper-stabilized instrumentation front end for the resistive
+Wheatstone-bridge microphone of a sensor chip in IHP SG13G2. The bridge
+signal is chopped at 200 kHz, amplified by a difference-differential
+amplifier (DDA) with a closed-loop gain near 21, shaped by a 60 ns low-pass
+and demodulated by a clock that a 5-bit delay line holds back by the median
+of the chain's spike response. At that delay the modulator's spikes cancel
+after demodulation. The delay is found at power-up by a successive-
+approximation search that runs the modulator in a calibration mode (CAL)
+with a known pilot spike and reads a comparator behind a 5 kHz averager. A
+servo holds the bridge common mode at VDD/2 + 0.3 V. Every device is from the
+SG13G2 kit: sg13_hv transistors, rppd and rhigh resistors, cap_cmim
+capacitors.
+
+## 1. Block diagram
+
+```
+ BRT --[bridge]-- BRB            servo: senses INP, INN; drives BRB; feeds BRT; makes VREF
+   INP,INN --> chopper_in --> amp (DDA) --> shaper --> chopper_out --> outlpf --> OUTP,OUTN
+                 ^ M, MB, CAL, PIL                        ^ D, DB                   |
+ CLK --> level_up --> phase_gen --DLIN--> delay_line --DL--+                   averager
+ CAL, CODE[4:0] --> level_static --> phase_gen, delay_line                         |
+                                   LAT, AZ --> preamp (auto-zero, offset storage) --> strongarm
+                                                                 DEC <-- level_down <-+
+```
+
+The analog channel is `catchop_analog` (spice/catchop_analog.spice). Its leaf
+cells are xschem schematics in cells/; those with regular structure are typed
+out by the scripts beside them (`make schematics`).
+
+| Cell | Function |
+|---|---|
+| bias | mirrors IBIAS into 10 uA references for the amplifier, servo and preamplifier |
+| servo | 100 uA bridge feed, common-mode sense on split gates, bottom sink, VREF divider |
+| chopper_in | four modulator gates, static bridge switches, R_cal branches, 70 fF pilot, 4 pF input capacitors |
+| amp | two-stage Miller DDA, CMFB on the whole first-stage load, rppd divider (1 + Rf/Rg = 21.2) |
+| shaper | 12 kOhm and 5 pF per side, 60 ns |
+| chopper_out | four demodulator gates |
+| outlpf | 88 kOhm and 8 pF per side, with the 10 pF load about 100 kHz |
+| delay_line | one ramp reset on each clock edge, current from VDD over rppd, five binary cap_cmim loads |
+| phase_gen | modulator, demodulator, comparator and auto-zero phases, pilot drive |
+| level_up | VDDD to VDD shifter for CLK, under 0.5 ns of duty distortion |
+| level_static | VDDD to VDD shifter for CAL and CODE |
+| level_down | VDD to VDDD shifter for DEC |
+| averager | two rhigh and cap_cmim poles per side, 5 kHz |
+| preamp | two resistor-loaded stages, auto-zero with output offset storage |
+| strongarm | StrongARM latch with a set-reset latch |
+
+## 2. Ports of catchop_analog
+
+The ports are listed in the following table. DEC high means that the
+demodulator delay is too short, so the search keeps the trial bit.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | logic supply |
+| IBIAS | input | VDD | 10 uA bias current sunk by the cell |
+| CLK | input | VDDD | 200 kHz chopping clock, high for 2.5 us +-5 ns |
+| CAL | input | VDDD | calibration mode |
+| CODE0 to CODE4 | input | VDDD | delay code, CODE0 the least significant bit |
+| BRT, BRB | output | VDD | bridge top feed (100 uA) and bottom sink |
+| INP, INN | input | VDD | bridge outputs |
+| OUTP, OUTN | output | VDD | channel output after the output low-pass |
+| DEC | output | VDDD | comparator decision, once per chopping period |
+
+## 3. Results
+
+RESULTS
+
+## 4. Building and checking
+
+Two commands are used:
+
+    make          # netlists every leaf cell into build/ and runs the channel at typical
+    make check    # script tests, then `signoff run` on every configuration in signoff/
+
+`make check` is what CI runs (.ci/run installs its packages first). It needs
+the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with OSDI, Python 3 with
+numpy and scipy, and `signoff`, the sign-off command of this machine. The
+project does not write or wrap the checks that `signoff` makes. Only its last
+line `SIGNOFF PASS` means that catchop is signed off; `SIGNOFF OPEN` means
+that everything that failed stands in signoff/pending with its reason.
+While designing, one bench runs at one corner with
+`signoff sim signoff/catchop.toml BENCH --corner tt`.
+
+## 5. Benches
+
+Every bench is a plain ngspice deck in benches/, driving the channel through
+the fixture in spice/fixture.spice: IBIAS from a 10 uA source, CLK at VDDD
+level through 200 Ohm with 2 ns edges, the bridge fixture (four ideal arms,
+3 pF on each node) and 10 pF on each output. Waveform figures are computed
+by scripts/measure.py, whose tests are in tests/.
+
+The benches depart from the plan in the following ways, each for the reason
+given.
+
+- The whole channel has no DC operating point that ngspice finds, because the
+  offset storage nodes of the preamplifier float between auto-zero phases.
+  Channel benches therefore start from a 2 us supply ramp with uic, with the
+  averager and the output low-pass preset to VREF (spice/fixture.spice).
+- noise is a .noise estimate of the signal path held in one chopper phase by
+  static phase sources, read near 200 kHz, where chopping takes the noise
+  from. The bridge arms are silent.
+- cmrr applies +-100 mV common-mode and +-10 mV differential steps instead of
+  a 1 kHz tone, which would need a millisecond of simulation per corner. Its
+  differential gain is read 10 us after each step, while the averager still
+  loads the output, so the figure is low by about 1 dB.
+- cal follows the search in one continuous run per sample: three trial
+  decisions a bit instead of 32, with the averager preset by bench switches
+  to the mean of the last period instead of 64 periods of settling.
+- delay_line is one ramp shared by both clock edges rather than an even chain
+  of starved inverters, whose rise and fall delays parted by up to 5.3 ns
+  under mismatch (doc/failures.md).
+- CAL and CODE use level_static, a plain shifter, and only CLK uses level_up.
+
+## 6. Simulation cost
+
+A chopping period of the whole channel costs 9 to 10 s of CPU at typical
+(channel bench, 220 us in 7.4 CPU minutes), about twice the plan's estimate.
+A cal run takes about 9 CPU minutes against the plan's 6, channel and bw 4 to
+8 against 3, because the clock path's edges set the time step. The plan's
+budget for CI (30 minutes on 8 cores) is exceeded: COSTS
