@@ -11,8 +11,9 @@ VDDD  vddd 0 pwl(0 0 2u {vddd})
 VSIG  sig 0 0
 xfix  sig 0 vdd vddd outp outn dec fixture code=12
 
-* trtol=1 keeps the clock edges from stalling the step control at the fast corner
-.options method=gear reltol=1e-4 trtol=1
+* rshunt gives every node 100 pS, so that the floating offset storage keeps the
+* matrix conditioned at the clock edges; 0.2 nA at 2 V moves no figure here
+.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save i(vdd) i(vddd) i(v.xfix.vbrt) outp xfix.xdut.vap
 tran 5n 30u 0 20n uic

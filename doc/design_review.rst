@@ -105,7 +105,10 @@ The findings and their present coverage are listed in the following table.
        50 ns, which the delay code cannot cancel.
      - major
      - CLK high time is specified as 2.5 us +-5 ns in the README port table.
-     - cal bench with ``--at clkhigh=2.505u`` (section 3 gives the run).
+     - cal bench with ``--at clkhigh=2.505u``: mismatch sample 1 at typical
+       gave 1.65 uV against 0.10 uV at 2.5 us, so the tolerance costs about
+       1.6 uV (``signoff sim signoff/catchop.toml cal --corner tt --samples 2
+       --at clkhigh=2.505u``; sample 2 stopped on a time-step failure).
    * - C2
      - With A_n taken as the offset at zero delay, the slope near the null is
        0.073 A_n per code, not 0.038, so blocks within budget could miss

@@ -89,3 +89,14 @@ low-pass, so above a few kHz the channel gain drops by about 8% (0.7 dB):
 the 5 kHz tone gain is 25.5 dB against a DC gain of 26.0 dB at typical. It
 is not fixed yet. A larger first averager resistor, with the capacitors
 swapped between the two poles, would cut the loss to about 2%.
+
+## 12. Whole channel: time step too small at clock edges
+
+The first full sign-off run lost runs at the fast corner, and with trtol=1
+at every corner, to "timestep too small" at CLK edges (channel, bw, cal,
+cmrr). The floating offset-storage and latch nodes leave the matrix nearly
+singular while the clock path switches. The channel benches now set
+rshunt=1e10, 100 pS from every node to ground. At 2 V this leaks 0.2 nA,
+which moves the preamplifier's stored offset by well under 1 uV referred to
+the channel input and leaves the differential figures alone. The channel
+bench then ran to 160 us at typical and at the fast corner.
