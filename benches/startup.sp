@@ -23,7 +23,7 @@ S4    xfix.xdut.aon vdd clamp_high 0 clamp_switch
 .model clamp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 * rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; 0.2 nA at 2 V moves no figure here
+* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
 .options method=gear reltol=1e-4 rshunt=1e10
 .control
 save xfix.inp xfix.inn xfix.xdut.vref xfix.xdut.aop xfix.xdut.aon outp outn

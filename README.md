@@ -67,7 +67,45 @@ demodulator delay is too short, so the search keeps the trial bit.
 
 ## 3. Results
 
-RESULTS
+The figures below come from the last full run of `signoff run
+signoff/catchop.toml`, on the schematic netlists (no layout is drawn yet).
+The run took 24 minutes on 8 cores (187 CPU minutes). No row is from the
+model, which is not built. Status "pending" means that the row stands in
+signoff/pending with its reason.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| tone_typical (channel) | 25 to 27 dB | 25.53 | | | met |
+| tone (channel) | 25 to 27 dB | 25.53 | 25.47 | time-step failure | pending |
+| offset_4k3 (cal), 3 samples | <= 20 uV | 5.09, failure, 1.96 | 0.75, 2.48, 4.65 | 4.32, 2.65, 1.15 | pending |
+| offset_2k (cal), 3 samples | <= 20 uV | failure, failure, 0.80 | | | pending |
+| offset_8k (cal), 3 samples | <= 20 uV | 4.56 (stopped late), failure, 4.18 | | | pending |
+| offset_code12 (cal), stretch | <= 20 uV | 13.1 | failure | 17.6 | printed |
+| gain (cal) | 25.5 to 26.5 dB | 26.00 | failure | 26.03 | pending |
+| bandwidth (bw) | >= 40 kHz | 86.0 | 77.9 | 92.6 | met |
+| noise (noise, .noise estimate) | <= 30 nV/rtHz | 16.0 | 14.3 | 17.3 | met |
+| supply (supply) | <= 1.2 mA | 0.649 | | | met |
+| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 135.6 | 112.5 | 138.7 | met |
+| amp_pm_dm (amp_loop) | >= 60 deg | 82.4 | 83.1 | 81.7 | met |
+| amp_pm_cm (amp_loop) | >= 45 deg | 73.5 | 79.8 | 66.1 | met |
+| servo_pm (servo_loop) | >= 45 deg | 67.4 | 72.6 | 62.5 | met |
+| startup (startup) | <= 100 us | 57.6 | 57.5 | 57.9 | met |
+| cal_time, thd, model_agreement | model | | | | pending, not built |
+| logic_bench, logic_reset, flow rows | logic | | | | pending, not built |
+
+The project adds rows for its blocks, all met in the same run: delay line
+monotonic at every corner with a rise-to-fall difference of 0.02 to 0.11 ns
+(delay_line), phase skew of 0.04 to 0.08 ns (phase_gen), and comparator
+offset of 0.49 uV on nominal devices at every corner and -6.3 and -2.4 uV
+on two mismatch samples at typical (comparator; the third sample stopped on
+a time-step failure). The cal runs found codes 14 to 17 and never raised
+SAT. The offsets of about 1 to 5 uV include a bench artefact of about
+2.5 uV from the simulator shunt (doc/failures.md). At 5 kHz the averager
+loads the output low-pass, so the tone gain is 0.5 dB below the DC gain.
+
+The tone at the output of the channel bench at typical, from that run:
+
+![channel tone at tt](doc/channel_tone_tt.png)
 
 ## 4. Building and checking
 
@@ -121,4 +159,5 @@ A chopping period of the whole channel costs 9 to 10 s of CPU at typical
 (channel bench, 220 us in 7.4 CPU minutes), about twice the plan's estimate.
 A cal run takes about 9 CPU minutes against the plan's 6, channel and bw 4 to
 8 against 3, because the clock path's edges set the time step. The plan's
-budget for CI (30 minutes on 8 cores) is exceeded: COSTS
+budget for CI (30 minutes on 8 cores) is kept only just: the last full
+sign-off run took 24 minutes of wall time and 187 CPU minutes.

@@ -96,7 +96,9 @@ The first full sign-off run lost runs at the fast corner, and with trtol=1
 at every corner, to "timestep too small" at CLK edges (channel, bw, cal,
 cmrr). The floating offset-storage and latch nodes leave the matrix nearly
 singular while the clock path switches. The channel benches now set
-rshunt=1e10, 100 pS from every node to ground. At 2 V this leaks 0.2 nA,
-which moves the preamplifier's stored offset by well under 1 uV referred to
-the channel input and leaves the differential figures alone. The channel
-bench then ran to 160 us at typical and at the fast corner.
+rshunt=1e10, 100 pS from every node to ground, which let the channel bench
+run to 160 us at typical and at the fast corner. It is not a cure: the last
+sign-off run still lost 8 of 39 transient runs in the same way (listed in
+signoff/pending), and the shunt moved the nominal calibrated offset at
+typical from +0.05 uV to -2.5 uV, so the offset figures carry a bench
+artefact of that size. A proper fix is open.
