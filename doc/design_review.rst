@@ -62,7 +62,9 @@ The findings and their present coverage are listed in the following table.
      - blocker
      - Auto-zeroed two-stage preamplifier with output offset storage ahead of
        the StrongARM.
-     - comparator bench (offset over three mismatch samples).
+     - comparator bench: 0.49 uV on nominal devices at every corner, -6.3
+       and -2.4 uV on two mismatch samples at typical (the third stopped on
+       a time-step failure and stands in ``signoff/pending``).
    * - 5
      - The offset budget left out the terms that scale with the natural spike
        A_n.
@@ -93,7 +95,9 @@ The findings and their present coverage are listed in the following table.
        0.4 mV that 20 uV gives at the output.
      - major
      - Offset benches run at reltol 1e-4.
-     - The run at half the reltol is not made yet (section 3).
+     - The run at half the reltol is not made yet (section 3). The simulator
+       shunt of the channel benches moves the nominal offset by 2.5 uV, a
+       larger artefact than the reltol test aims at.
    * - 10
      - 1 nV/rtHz after the amplifier forced 640 pF of cap_cmim.
      - minor

@@ -160,4 +160,5 @@ A chopping period of the whole channel costs 9 to 10 s of CPU at typical
 A cal run takes about 9 CPU minutes against the plan's 6, channel and bw 4 to
 8 against 3, because the clock path's edges set the time step. The plan's
 budget for CI (30 minutes on 8 cores) is kept only just: the last full
-sign-off run took 24 minutes of wall time and 187 CPU minutes.
+sign-off run took 24 minutes of wall time and 187 CPU minutes, and .ci/run
+in a clean clone 27 minutes (206 CPU minutes).
