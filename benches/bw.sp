@@ -13,9 +13,6 @@ BSIG  sig 0 v = 1m*(sin(2*pi*10k*time) + sin(2*pi*20k*time) + sin(2*pi*40k*time)
 + + sin(2*pi*80k*time) + sin(2*pi*130k*time) + sin(2*pi*150k*time))
 xfix  sig 0 vdd vddd outp outn dec fixture code=12
 
-* rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
-.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save outp outn
 tran 5n 115u 0 20n uic

@@ -29,9 +29,6 @@ S3    xfix.xdut.xavg.mn presetn presetc 0 preset_switch
 S4    xfix.xdut.van     presetn presetc 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
-* rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
-.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save outp outn dec vddd
 

@@ -9,9 +9,6 @@ VDDD  vddd 0 pwl(0 0 2u {vddd})
 VSIG  sig 0 sin(0 10m 5k)
 xfix  sig 0 vdd vddd outp outn dec fixture code=12
 
-* rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
-.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save outp outn
 tran 5n 220u  0 20n uic

@@ -16,9 +16,6 @@ VCM   cm 0 pwl(0 0 20u 0 20.1u 0.1 40u 0.1 40.1u -0.1 60u -0.1 60.1u 0)
 VSIG  sig 0 pwl(0 0 60u 0 60.1u 10m 80u 10m 80.1u -10m)
 xfix  sig cm vdd vddd outp outn dec fixture code=12
 
-* rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
-.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save outp outn
 tran 5n 100u 0 20n uic

@@ -22,9 +22,6 @@ S3    xfix.xdut.aop vdd clamp_high 0 clamp_switch
 S4    xfix.xdut.aon vdd clamp_high 0 clamp_switch
 .model clamp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
-* rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
-.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save xfix.inp xfix.inn xfix.xdut.vref xfix.xdut.aop xfix.xdut.aon outp outn
 tran 5n 140u 0 20n uic

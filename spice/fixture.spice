@@ -47,3 +47,8 @@ CLN   OUTN 0 10p
 + v(xfix.xdut.van)={0.591*vdd} v(xfix.xdut.xavg.xc6.1)={0.591*vdd}
 + v(outp)={0.591*vdd} v(xfix.xdut.xlpf.xc1.1)={0.591*vdd}
 + v(outn)={0.591*vdd} v(xfix.xdut.xlpf.xc2.1)={0.591*vdd}
+
+* simulator options of every channel bench
+* rshunt gives every node 100 pS, so that the floating offset storage keeps the
+* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
+.options method=gear reltol=1e-4 rshunt=1e10
