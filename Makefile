@@ -8,18 +8,24 @@ XSCHEM  := xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type
 
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+GUARD   := build/step_guard.osdi
 
-.PHONY: all netlists schematics channel check clean
+.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-reltol clean
 
 all: netlists channel
 
-netlists: $(NETLIST)
+netlists: $(NETLIST) $(GUARD)
 
 # xschem exits 0 on a bad schematic, so the netlist must exist and hold its subcircuit
 build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/$*.xschem.log; rm -f $@; exit 1; }
+
+# bench element that bounds the time step at the delay line's trip
+$(GUARD): benches/step_guard.va
+	@mkdir -p build
+	openvaf -o $@ $< > build/step_guard.log 2>&1 || { cat build/step_guard.log; exit 1; }
 
 # schematics that scripts type out; the outputs are committed
 schematics:
@@ -38,6 +44,28 @@ check: netlists
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# design-review runs outside the sign-off (make -j4 review): null-code sweeps
+# in both modes at the three bridges, the doubled pilot, and the cal bench at
+# half its reltol
+REVIEW := signoff sim review/review.toml null_sweep --corner tt
+review: review-cal review-normal review-pilot review-reltol
+
+review-cal: netlists
+	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
+	  --at rbridge=2k,4.3k,8k --out build/review/cal_null
+
+review-normal: netlists
+	$(REVIEW) --at cal_mode=0 --at code_first=8 --at code_last=22 --at code_step=2 \
+	  --at rbridge=2k,4.3k,8k --out build/review/normal_null
+
+review-pilot: netlists
+	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
+	  --at pilot_double=1 --out build/review/pilot_double
+
+review-reltol: netlists
+	signoff sim signoff/catchop.toml cal --corner tt --samples 0 --at cal_reltol=5e-4 \
+	  --out build/review/half_reltol
 
 clean:
 	rm -rf build

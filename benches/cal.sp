@@ -1,49 +1,44 @@
 * cal   delay search on transistors, then offset and gain at the found code
 * ---------------------------------------------------------------------------
 * One continuous run per mismatch sample, stopped between steps to change the
-* code, the mode or the input. The averager is far slower than the rest, so
-* the bench switches preset its nodes to the mean of OUTP and OUTN over the
-* last period, a few times in a row, which stands in for the 64 periods that
-* the search logic waits. Per bit, from the most significant down, the
-* channel runs in CAL at the trial code, then the transistor comparator takes
-* three decisions and the majority is kept (DEC high keeps the bit). Normal
-* mode at the found code then gives the offset with no input and the gain from
-* +-10 mV steps, and normal mode at code 12 the offset there.
+* code, the mode or the input. Every change reaches the channel through an RC
+* of a few ns (code and mode in the fixture, the signal here). The averager is
+* far slower than the rest, so after each change the bench measures the mean
+* of OUTP and OUTN over one period and presets the averager nodes to it
+* through switches that close over about 30 ns, which stands in for the 64
+* periods that the search logic waits. Per bit, from the most significant
+* down, the channel runs in CAL at the trial code, the averager is preset, and
+* the transistor comparator takes three decisions; the majority is kept (DEC
+* high keeps the bit). Normal mode at the found code then gives the offset
+* with no input and the gain from +-10 mV steps, and normal mode at code 12
+* the offset there. The whole run uses reltol cal_reltol (1e-3), which a
+* review run halves; ngspice keeps the reltol of a stopped run when it
+* resumes, so one run has one reltol.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
 .param rbridge=4.3k
+.param cal_reltol=1e-3
+.csparam cal_reltol={cal_reltol}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
-VSIG  sig 0 0
+VSIG  sigs 0 0
+RSIG  sigs sig 1k
+CSIG  sig 0 5p
 xfix  sig 0 vdd vddd outp outn dec fixture code=16 cal=1 rbridge={rbridge}
 
-* averager preset, bench only, closed while presetc is high
-VPP   presetp 0 0
-VPN   presetn 0 0
-VPC   presetc 0 0
-S1    xfix.xdut.xavg.mp presetp presetc 0 preset_switch
-S2    xfix.xdut.vap     presetp presetc 0 preset_switch
-S3    xfix.xdut.xavg.mn presetn presetc 0 preset_switch
-S4    xfix.xdut.van     presetn presetc 0 preset_switch
-.model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+.include $ROOT/spice/preset.spice
 
 .control
 save outp outn dec vddd
+option reltol=$&cal_reltol
+let tnow = 0
+let vd = 0
+let mp = 0
+let mn = 0
 
-* warm-up in CAL at the first trial code; the run keeps one plot, which holds
-* every vector below
-stop when time = 15u
-tran 5n 400u 0 20n uic
-let tnow = 15u
-let vd = v(vddd)[length(time)-1]
-meas tran meanp avg v(outp) from=10u to=15u
-meas tran meann avg v(outn) from=10u to=15u
-let mp = meanp
-let mn = meann
-
-* search, most significant bit first
+* search, most significant bit first; the first trial also warms up
 let code = 0
 let bit = 16
 while bit > 0.5
@@ -53,28 +48,33 @@ while bit > 0.5
   let b2 = floor(trial/4) - 2*floor(trial/8)
   let b3 = floor(trial/8) - 2*floor(trial/16)
   let b4 = floor(trial/16)
-  alter v.xfix.vc0 dc = $&b0*$&vd
-  alter v.xfix.vc1 dc = $&b1*$&vd
-  alter v.xfix.vc2 dc = $&b2*$&vd
-  alter v.xfix.vc3 dc = $&b3*$&vd
-  alter v.xfix.vc4 dc = $&b4*$&vd
-  repeat 2
-    alter vpp dc = $&mp
-    alter vpn dc = $&mn
-    alter vpc dc = 1
-    let tstop = tnow + 0.2u
-    stop when time = $&tstop
-    resume
-    alter vpc dc = 0
-    let tfrom = tnow + 5u
-    let tnow = tnow + 10u
+  if bit > 8
+    let tnow = 10u
+    stop when time = $&tnow
+    tran 5n 400u 0 20n uic
+    let vd = v(vddd)[length(time)-1]
+  else
+    alter v.xfix.vc0 dc = $&b0*$&vd
+    alter v.xfix.vc1 dc = $&b1*$&vd
+    alter v.xfix.vc2 dc = $&b2*$&vd
+    alter v.xfix.vc3 dc = $&b3*$&vd
+    alter v.xfix.vc4 dc = $&b4*$&vd
+    let tnow = tnow + 9u
     stop when time = $&tnow
     resume
-    meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-    meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-    let mp = meanp
-    let mn = meann
   end
+  let tfrom = tnow - 5u
+  meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
+  meas tran meann avg v(outn) from=$&tfrom to=$&tnow
+  let mp = meanp
+  let mn = meann
+  alter vpp dc = $&mp
+  alter vpn dc = $&mn
+  alter vpc dc = 1
+  let tstop = tnow + 0.3u
+  stop when time = $&tstop
+  resume
+  alter vpc dc = 0
   let cal_uv = (mp - mn)*1e6
   let high = 0
   let low = 0
@@ -82,7 +82,7 @@ while bit > 0.5
     let tnow = tnow + 5u
     stop when time = $&tnow
     resume
-    let tread = tnow - 4.5u
+    let tread = tnow - 0.5u
     meas tran decision find v(dec) at=$&tread
     let high = high + (decision gt 0.7*vd)
     let low = low + (decision lt 0.3*vd)
@@ -101,25 +101,12 @@ let found_code = code
 let sat = (code lt 0.5) + (code gt 30.5)
 print found_code sat
 
-* normal mode: no input, +10 mV, -10 mV at the found code, no input at code 12
+* normal mode: no input, +10 mV and -10 mV at the found code, then no input
+* at code 12; the averager preset for each step is predicted from the steps
+* before it
 alter v.xfix.vcal dc = 0
 let step = 0
 while step < 3.5
-  let level = 0
-  if step = 1
-    let level = 10m
-  end
-  if step = 2
-    let level = -10m
-  end
-  alter vsig dc = $&level
-  if step = 3
-    alter v.xfix.vc0 dc = 0
-    alter v.xfix.vc1 dc = 0
-    alter v.xfix.vc2 dc = $&vd
-    alter v.xfix.vc3 dc = $&vd
-    alter v.xfix.vc4 dc = 0
-  end
   if step = 0
     let b0 = code - 2*floor(code/2)
     let b1 = floor(code/2) - 2*floor(code/4)
@@ -132,16 +119,36 @@ while step < 3.5
     alter v.xfix.vc3 dc = $&b3*$&vd
     alter v.xfix.vc4 dc = $&b4*$&vd
   end
-  repeat 3
+  if step = 1
+    alter vsig dc = 10m
+    let mp = mp0 + 0.1
+    let mn = mn0 - 0.1
+  end
+  if step = 2
+    alter vsig dc = -10m
+    let mp = 2*mp0 - mp1
+    let mn = 2*mn0 - mn1
+  end
+  if step = 3
+    alter vsig dc = 0
+    alter v.xfix.vc0 dc = 0
+    alter v.xfix.vc1 dc = 0
+    alter v.xfix.vc2 dc = $&vd
+    alter v.xfix.vc3 dc = $&vd
+    alter v.xfix.vc4 dc = 0
+    let mp = mp0
+    let mn = mn0
+  end
+  repeat 2
     alter vpp dc = $&mp
     alter vpn dc = $&mn
     alter vpc dc = 1
-    let tstop = tnow + 0.2u
+    let tstop = tnow + 0.3u
     stop when time = $&tstop
     resume
     alter vpc dc = 0
-    let tfrom = tnow + 5u
-    let tnow = tnow + 10u
+    let tfrom = tnow + 4u
+    let tnow = tnow + 9u
     stop when time = $&tnow
     resume
     meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
@@ -149,6 +156,8 @@ while step < 3.5
     let mp = meanp
     let mn = meann
   end
+  let mp$&step = mp
+  let mn$&step = mn
   let out$&step = mp - mn
   let step = step + 1
 end

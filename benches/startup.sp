@@ -1,8 +1,8 @@
 * startup   settling of every loop from a supply ramp and from preset outputs
 * ---------------------------------------------------------------------------
 * VDD and VDDD ramp from zero in 10 us with every node at zero. At 60 us the
-* amplifier outputs are clamped to VSS for 0.5 us, and at 100 us to VDD, by
-* bench switches. The table holds the servo, amplifier and output common-mode
+* amplifier outputs are clamped to VSS for 0.5 us, and at 95 us to VDD, by
+* bench switches. The run uses reltol 1e-3. The table holds the servo, amplifier and output common-mode
 * errors against VREF and the output difference.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
@@ -13,18 +13,19 @@ VDDD  vddd 0 pwl(0 0 10u {vddd})
 VSIG  sig 0 0
 xfix  sig 0 vdd vddd outp outn dec fixture code=12
 
-* output clamps, bench only
+* output clamps, bench only: 10 Ohm to the rail while the control is at 1,
+* with 10 ns ramps
 VLOW  clamp_low 0 pwl(0 0 60u 0 60.01u 1 60.5u 1 60.51u 0)
-VHIGH clamp_high 0 pwl(0 0 100u 0 100.01u 1 100.5u 1 100.51u 0)
-S1    xfix.xdut.aop 0   clamp_low 0 clamp_switch
-S2    xfix.xdut.aon 0   clamp_low 0 clamp_switch
-S3    xfix.xdut.aop vdd clamp_high 0 clamp_switch
-S4    xfix.xdut.aon vdd clamp_high 0 clamp_switch
-.model clamp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+VHIGH clamp_high 0 pwl(0 0 95u 0 95.01u 1 95.5u 1 95.51u 0)
+BCL1  xfix.xdut.aop 0   i = v(xfix.xdut.aop)*0.1*v(clamp_low)
+BCL2  xfix.xdut.aon 0   i = v(xfix.xdut.aon)*0.1*v(clamp_low)
+BCH1  xfix.xdut.aop vdd i = v(xfix.xdut.aop, vdd)*0.1*v(clamp_high)
+BCH2  xfix.xdut.aon vdd i = v(xfix.xdut.aon, vdd)*0.1*v(clamp_high)
 
 .control
 save xfix.inp xfix.inn xfix.xdut.vref xfix.xdut.aop xfix.xdut.aon outp outn
-tran 5n 140u 0 20n uic
+option reltol=1e-3
+tran 5n 130u 0 20n uic
 let servo = (v(xfix.inp) + v(xfix.inn))/2 - v(xfix.xdut.vref)
 let amp = (v(xfix.xdut.aop) + v(xfix.xdut.aon))/2 - v(xfix.xdut.vref)
 let output = (v(outp) + v(outn))/2 - v(xfix.xdut.vref)

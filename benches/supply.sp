@@ -1,7 +1,8 @@
 * supply   supply current of the channel without the bridge
 * ---------------------------------------------------------------------------
-* Averaged over whole chopping periods after start-up. The 10 uA bias and the
-* VDDD current are counted, the 100 uA into the bridge is not.
+* Averaged over whole chopping periods after start-up, at reltol 1e-3. The
+* 10 uA bias and the VDDD current are counted, the 100 uA into the bridge is
+* not.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
@@ -13,6 +14,7 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=12
 
 .control
 save i(vdd) i(vddd) i(v.xfix.vbrt) outp xfix.xdut.vap
+option reltol=1e-3
 tran 5n 30u 0 20n uic
 meas tran ivdd avg i(vdd) from=20u to=30u
 meas tran ivddd avg i(vddd) from=20u to=30u

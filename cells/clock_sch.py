@@ -177,13 +177,14 @@ def delay_line():
     dev += inverter("T2", "T1", "TB", 1.0, 2.0, note="sharpens the clock")
     dev += inverter("T3", "TB", "T", 1.0, 2.0, note="latch enable")
 
-    # latch: transparent while T is high, so OUT takes the delayed input when the ramp trips
+    # latch: transparent while T is high, so OUT takes the delayed input when the ramp trips.
+    # The keeper acts through 0.95 MOhm, so the pass gate never fights it.
     dev += [nmos("MNL1", "L1", "T", "INDB", 1.0, 0.45, note="latch gate, open while T is high"),
-            pmos("MPL1", "L1", "TB", "INDB", 1.0, 0.4, note="latch gate")]
+            pmos("MPL1", "L1", "TB", "INDB", 1.0, 0.4, note="latch gate"),
+            mim("CL1", "L1", "VSS", 7.0, "75 fF hold, 0.4 ns through the pass gate")]
     dev += inverter("L2", "L1", "L2", 1.0, 2.0, note="latch")
-    dev += inverter("L3", "L2", "L3", 0.3, 0.6, ln=0.9, lp=0.8, note="weak keeper", pnote="weak keeper")
-    dev += [nmos("MNL4", "L1", "TB", "L3", 0.5, 0.45, note="keeper gate"),
-            pmos("MPL4", "L1", "T", "L3", 0.5, 0.4, note="keeper gate")]
+    dev += inverter("L3", "L2", "L3", 0.3, 0.6, ln=0.9, lp=0.8, note="keeper", pnote="keeper")
+    dev += [resistor("RK", "L3", "L1", 63.28, "0.95 MOhm keeper, 100 times the pass gate", bends=9)]
     dev += inverter("O1", "L2", "OB", 1.0, 2.0, note="predriver")
     dev += [nmos("MNO2", "OUT", "OB", "VSS", 2.0, 0.45, note="output driver"),
             pmos("MPO2", "OUT", "OB", "VDD", 4.0, 0.4, ng=2, note="twice the NMOS")]
@@ -202,11 +203,11 @@ def delay_line():
 # ---------------------------------------------------------------------------
 # phase_gen: modulator, demodulator, comparator and pilot phases
 # ---------------------------------------------------------------------------
-PHASE = dict(wn_d=4.0, wp_d=8.0, wn_x=0.5, wp_x=1.0, wn_tg=1.0, wp_tg=2.0, wn_p=1.0, wp_p=2.0)
+PHASE = dict(wn_d=4.0, wp_d=8.0, wn_tg=1.0, wp_tg=2.0, wn_p=1.0, wp_p=2.0)
 
 
 def split(tag, source, out_true, out_comp):
-    """Complementary driver pair with matched paths and a weak cross-coupled pair."""
+    """Complementary driver pair with matched paths."""
     size = PHASE
     first, true_pre, comp_pre = tag + "1", tag + "P", tag + "N"
     return [nmos("MN%s1" % tag, first, source, "VSS", 2.0, 0.45, note="input inverter"),
@@ -219,12 +220,7 @@ def split(tag, source, out_true, out_comp):
                  note="drives about 0.3 pF of switch gates"),
             pmos("MP%s4" % tag, out_true, comp_pre, "VDD", size["wp_d"], 0.4, ng=2, note="twice the NMOS"),
             nmos("MN%s5" % tag, out_comp, true_pre, "VSS", size["wn_d"], 0.45, ng=2, note="twin driver"),
-            pmos("MP%s5" % tag, out_comp, true_pre, "VDD", size["wp_d"], 0.4, ng=2, note="twice the NMOS"),
-            nmos("MN%s6" % tag, out_comp, out_true, "VSS", size["wn_x"], 0.45,
-                 note="weak pair pulls the crossing together"),
-            pmos("MP%s6" % tag, out_comp, out_true, "VDD", size["wp_x"], 0.4, note="weak, an eighth of the driver"),
-            nmos("MN%s7" % tag, out_true, out_comp, "VSS", size["wn_x"], 0.45, note="weak, an eighth of the driver"),
-            pmos("MP%s7" % tag, out_true, out_comp, "VDD", size["wp_x"], 0.4, note="weak, an eighth of the driver")]
+            pmos("MP%s5" % tag, out_comp, true_pre, "VDD", size["wp_d"], 0.4, ng=2, note="twice the NMOS")]
 
 
 def phase_gen():
@@ -253,7 +249,8 @@ def phase_gen():
     draw("cells/phase_gen.sch", "phase_gen.sch   chopper, comparator and auto-zero phases",
          "Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.\n"
          "Each pair gets its true phase through an inverter and its complement through an always-on gate, so\n"
-         "both drivers switch together, and a weak cross-coupled pair aligns the crossings.",
+         "both drivers switch together. No cross-coupled pair joins the outputs: its regenerative loop let\n"
+         "the simulator's Newton iteration diverge when a step spanned an edge.",
          [("ipin", "CK"), ("ipin", "DL"), ("ipin", "CAL"), ("opin", "M"), ("opin", "MB"), ("opin", "D"),
           ("opin", "DB"), ("opin", "DLIN"), ("opin", "LAT"), ("opin", "AZ"), ("opin", "AZB"), ("opin", "PIL"),
           ("iopin", "VDD"), ("iopin", "VSS")], rows_of(dev, 6))

@@ -568,95 +568,87 @@ C {lab_pin.sym} 1980 2200 0 0 {name=l272 lab=TB}
 C {lab_pin.sym} 2020 2230 0 1 {name=l273 lab=L1}
 C {lab_pin.sym} 2020 2200 0 1 {name=l274 lab=VDD}
 T {latch gate} 2050 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MNL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CL1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l275 lab=L1}
+C {lab_pin.sym} 0 2430 0 0 {name=l276 lab=VSS}
+T {75 fF hold, 0.4 ns through the pass gate} 30 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MNL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 20 2370 0 1 {name=l275 lab=L2}
-C {lab_pin.sym} -20 2400 0 0 {name=l276 lab=L1}
-C {lab_pin.sym} 20 2430 0 1 {name=l277 lab=VSS}
-C {lab_pin.sym} 20 2400 0 1 {name=l278 lab=VSS}
-T {latch} 50 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MPL2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 420 2370 0 1 {name=l277 lab=L2}
+C {lab_pin.sym} 380 2400 0 0 {name=l278 lab=L1}
+C {lab_pin.sym} 420 2430 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 420 2400 0 1 {name=l280 lab=VSS}
+T {latch} 450 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MPL2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 420 2370 0 1 {name=l279 lab=VDD}
-C {lab_pin.sym} 380 2400 0 0 {name=l280 lab=L1}
-C {lab_pin.sym} 420 2430 0 1 {name=l281 lab=L2}
-C {lab_pin.sym} 420 2400 0 1 {name=l282 lab=VDD}
-T {twice the NMOS} 450 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNL3 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 820 2370 0 1 {name=l281 lab=VDD}
+C {lab_pin.sym} 780 2400 0 0 {name=l282 lab=L1}
+C {lab_pin.sym} 820 2430 0 1 {name=l283 lab=L2}
+C {lab_pin.sym} 820 2400 0 1 {name=l284 lab=VDD}
+T {twice the NMOS} 850 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MNL3 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.09p ad=0.09p ps=1.2u pd=1.2u}
-C {lab_pin.sym} 820 2370 0 1 {name=l283 lab=L3}
-C {lab_pin.sym} 780 2400 0 0 {name=l284 lab=L2}
-C {lab_pin.sym} 820 2430 0 1 {name=l285 lab=VSS}
-C {lab_pin.sym} 820 2400 0 1 {name=l286 lab=VSS}
-T {weak keeper} 850 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MPL3 l=0.8u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1220 2370 0 1 {name=l285 lab=L3}
+C {lab_pin.sym} 1180 2400 0 0 {name=l286 lab=L2}
+C {lab_pin.sym} 1220 2430 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 1220 2400 0 1 {name=l288 lab=VSS}
+T {keeper} 1250 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2400 0 0 {name=MPL3 l=0.8u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.18p ad=0.18p ps=1.8u pd=1.8u}
-C {lab_pin.sym} 1220 2370 0 1 {name=l287 lab=VDD}
-C {lab_pin.sym} 1180 2400 0 0 {name=l288 lab=L2}
-C {lab_pin.sym} 1220 2430 0 1 {name=l289 lab=L3}
-C {lab_pin.sym} 1220 2400 0 1 {name=l290 lab=VDD}
-T {weak keeper} 1250 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MNL4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 1620 2370 0 1 {name=l291 lab=L1}
-C {lab_pin.sym} 1580 2400 0 0 {name=l292 lab=TB}
-C {lab_pin.sym} 1620 2430 0 1 {name=l293 lab=L3}
-C {lab_pin.sym} 1620 2400 0 1 {name=l294 lab=VSS}
-T {keeper gate} 1650 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2400 0 0 {name=MPL4 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 2020 2370 0 1 {name=l295 lab=L3}
-C {lab_pin.sym} 1980 2400 0 0 {name=l296 lab=T}
-C {lab_pin.sym} 2020 2430 0 1 {name=l297 lab=L1}
-C {lab_pin.sym} 2020 2400 0 1 {name=l298 lab=VDD}
-T {keeper gate} 2050 2390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2370 0 1 {name=l289 lab=VDD}
+C {lab_pin.sym} 1580 2400 0 0 {name=l290 lab=L2}
+C {lab_pin.sym} 1620 2430 0 1 {name=l291 lab=L3}
+C {lab_pin.sym} 1620 2400 0 1 {name=l292 lab=VDD}
+T {keeper} 1650 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 2400 0 0 {name=RK w=1e-6 l=63.28e-6 model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 2000 2370 0 0 {name=l293 lab=L3}
+C {lab_pin.sym} 2000 2430 0 0 {name=l294 lab=L1}
+T {0.95 MOhm keeper, 100 times the pass gate} 2030 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MNO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 20 2570 0 1 {name=l299 lab=OB}
-C {lab_pin.sym} -20 2600 0 0 {name=l300 lab=L2}
-C {lab_pin.sym} 20 2630 0 1 {name=l301 lab=VSS}
-C {lab_pin.sym} 20 2600 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 20 2570 0 1 {name=l295 lab=OB}
+C {lab_pin.sym} -20 2600 0 0 {name=l296 lab=L2}
+C {lab_pin.sym} 20 2630 0 1 {name=l297 lab=VSS}
+C {lab_pin.sym} 20 2600 0 1 {name=l298 lab=VSS}
 T {predriver} 50 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2600 0 0 {name=MPO1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 420 2570 0 1 {name=l303 lab=VDD}
-C {lab_pin.sym} 380 2600 0 0 {name=l304 lab=L2}
-C {lab_pin.sym} 420 2630 0 1 {name=l305 lab=OB}
-C {lab_pin.sym} 420 2600 0 1 {name=l306 lab=VDD}
+C {lab_pin.sym} 420 2570 0 1 {name=l299 lab=VDD}
+C {lab_pin.sym} 380 2600 0 0 {name=l300 lab=L2}
+C {lab_pin.sym} 420 2630 0 1 {name=l301 lab=OB}
+C {lab_pin.sym} 420 2600 0 1 {name=l302 lab=VDD}
 T {twice the NMOS} 450 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2600 0 0 {name=MNO2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 820 2570 0 1 {name=l307 lab=OUT}
-C {lab_pin.sym} 780 2600 0 0 {name=l308 lab=OB}
-C {lab_pin.sym} 820 2630 0 1 {name=l309 lab=VSS}
-C {lab_pin.sym} 820 2600 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 820 2570 0 1 {name=l303 lab=OUT}
+C {lab_pin.sym} 780 2600 0 0 {name=l304 lab=OB}
+C {lab_pin.sym} 820 2630 0 1 {name=l305 lab=VSS}
+C {lab_pin.sym} 820 2600 0 1 {name=l306 lab=VSS}
 T {output driver} 850 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2600 0 0 {name=MPO2 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=0.6p ps=9.2u pd=4.6u}
-C {lab_pin.sym} 1220 2570 0 1 {name=l311 lab=VDD}
-C {lab_pin.sym} 1180 2600 0 0 {name=l312 lab=OB}
-C {lab_pin.sym} 1220 2630 0 1 {name=l313 lab=OUT}
-C {lab_pin.sym} 1220 2600 0 1 {name=l314 lab=VDD}
+C {lab_pin.sym} 1220 2570 0 1 {name=l307 lab=VDD}
+C {lab_pin.sym} 1180 2600 0 0 {name=l308 lab=OB}
+C {lab_pin.sym} 1220 2630 0 1 {name=l309 lab=OUT}
+C {lab_pin.sym} 1220 2600 0 1 {name=l310 lab=VDD}
 T {twice the NMOS} 1250 2590 0 0 0.2 0.2 {}
 C {capa.sym} 1600 2600 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 1600 2570 0 0 {name=l315 lab=R}
-C {lab_pin.sym} 1600 2630 0 0 {name=l316 lab=VSS}
+C {lab_pin.sym} 1600 2570 0 0 {name=l311 lab=R}
+C {lab_pin.sym} 1600 2630 0 0 {name=l312 lab=VSS}
 C {capa.sym} 2000 2600 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 2000 2570 0 0 {name=l317 lab=NB}
-C {lab_pin.sym} 2000 2630 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} 2000 2570 0 0 {name=l313 lab=NB}
+C {lab_pin.sym} 2000 2630 0 0 {name=l314 lab=VSS}
 C {capa.sym} 0 2800 0 0 {name=Cw3 value=3f m=1}
-C {lab_pin.sym} 0 2770 0 0 {name=l319 lab=P}
-C {lab_pin.sym} 0 2830 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 0 2770 0 0 {name=l315 lab=P}
+C {lab_pin.sym} 0 2830 0 0 {name=l316 lab=VSS}
 C {capa.sym} 400 2800 0 0 {name=Cw4 value=3f m=1}
-C {lab_pin.sym} 400 2770 0 0 {name=l321 lab=T}
-C {lab_pin.sym} 400 2830 0 0 {name=l322 lab=VSS}
+C {lab_pin.sym} 400 2770 0 0 {name=l317 lab=T}
+C {lab_pin.sym} 400 2830 0 0 {name=l318 lab=VSS}

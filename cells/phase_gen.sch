@@ -7,7 +7,8 @@ E {}
 T {phase_gen.sch   chopper, comparator and auto-zero phases} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.
 Each pair gets its true phase through an inverter and its complement through an always-on gate, so
-both drivers switch together, and a weak cross-coupled pair aligns the crossings.} 0 -520 0 0 0.25 0.25 {}
+both drivers switch together. No cross-coupled pair joins the outputs: its regenerative loop let
+the simulator's Newton iteration diverge when a step spanned an edge.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=CK}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=DL}
 C {ipin.sym} 400 -380 0 0 {name=p3 lab=CAL}
@@ -102,271 +103,207 @@ C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=KP}
 C {lab_pin.sym} 1220 230 0 1 {name=l39 lab=MB}
 C {lab_pin.sym} 1220 200 0 1 {name=l40 lab=VDD}
 T {twice the NMOS} 1250 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MNK6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MNJ1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 1620 170 0 1 {name=l41 lab=MB}
-C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=M}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+C {lab_pin.sym} 1620 170 0 1 {name=l41 lab=J1}
+C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=DL}
 C {lab_pin.sym} 1620 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l44 lab=VSS}
-T {weak pair pulls the crossing together} 1650 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MPK6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {input inverter} 1650 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MPJ1 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=0.6p ps=9.2u pd=4.6u}
+C {lab_pin.sym} 2020 170 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1980 200 0 0 {name=l46 lab=DL}
+C {lab_pin.sym} 2020 230 0 1 {name=l47 lab=J1}
+C {lab_pin.sym} 2020 200 0 1 {name=l48 lab=VDD}
+T {twice the NMOS} 2050 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNJ2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 2020 170 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1980 200 0 0 {name=l46 lab=M}
-C {lab_pin.sym} 2020 230 0 1 {name=l47 lab=MB}
-C {lab_pin.sym} 2020 200 0 1 {name=l48 lab=VDD}
-T {weak, an eighth of the driver} 2050 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNK7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=M}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=MB}
+C {lab_pin.sym} 20 370 0 1 {name=l49 lab=JP}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=J1}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=VSS}
-T {weak, an eighth of the driver} 50 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MPK7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 420 370 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=MB}
-C {lab_pin.sym} 420 430 0 1 {name=l55 lab=M}
-C {lab_pin.sym} 420 400 0 1 {name=l56 lab=VDD}
-T {weak, an eighth of the driver} 450 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MNJ1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {one inverter on this side} 50 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MPJ2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 820 370 0 1 {name=l57 lab=J1}
-C {lab_pin.sym} 780 400 0 0 {name=l58 lab=DL}
-C {lab_pin.sym} 820 430 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l60 lab=VSS}
-T {input inverter} 850 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MPJ1 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=0.6p ps=9.2u pd=4.6u}
-C {lab_pin.sym} 1220 370 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=DL}
-C {lab_pin.sym} 1220 430 0 1 {name=l63 lab=J1}
-C {lab_pin.sym} 1220 400 0 1 {name=l64 lab=VDD}
-T {twice the NMOS} 1250 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MNJ2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 420 370 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 380 400 0 0 {name=l54 lab=J1}
+C {lab_pin.sym} 420 430 0 1 {name=l55 lab=JP}
+C {lab_pin.sym} 420 400 0 1 {name=l56 lab=VDD}
+T {twice the NMOS} 450 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MNJ3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 1620 370 0 1 {name=l65 lab=JP}
-C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=J1}
+C {lab_pin.sym} 820 370 0 1 {name=l57 lab=JN}
+C {lab_pin.sym} 780 400 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 820 430 0 1 {name=l59 lab=J1}
+C {lab_pin.sym} 820 400 0 1 {name=l60 lab=VSS}
+T {always-on gate matches the inverter} 850 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MPJ3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+C {lab_pin.sym} 1220 370 0 1 {name=l61 lab=J1}
+C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1220 430 0 1 {name=l63 lab=JN}
+C {lab_pin.sym} 1220 400 0 1 {name=l64 lab=VDD}
+T {always on} 1250 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MNJ4 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=0.6p ps=9.2u pd=4.6u}
+C {lab_pin.sym} 1620 370 0 1 {name=l65 lab=D}
+C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=JN}
 C {lab_pin.sym} 1620 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l68 lab=VSS}
-T {one inverter on this side} 1650 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 400 0 0 {name=MPJ2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {drives about 0.3 pF of switch gates} 1650 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 400 0 0 {name=MPJ4 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=2.4p ad=1.2p ps=17.2u pd=8.6u}
 C {lab_pin.sym} 2020 370 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=J1}
-C {lab_pin.sym} 2020 430 0 1 {name=l71 lab=JP}
+C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=JN}
+C {lab_pin.sym} 2020 430 0 1 {name=l71 lab=D}
 C {lab_pin.sym} 2020 400 0 1 {name=l72 lab=VDD}
 T {twice the NMOS} 2050 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNJ3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=JN}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=VDD}
-C {lab_pin.sym} 20 630 0 1 {name=l75 lab=J1}
-C {lab_pin.sym} 20 600 0 1 {name=l76 lab=VSS}
-T {always-on gate matches the inverter} 50 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MPJ3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 420 570 0 1 {name=l77 lab=J1}
-C {lab_pin.sym} 380 600 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 420 630 0 1 {name=l79 lab=JN}
-C {lab_pin.sym} 420 600 0 1 {name=l80 lab=VDD}
-T {always on} 450 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MNJ4 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNJ5 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=0.6p ps=9.2u pd=4.6u}
-C {lab_pin.sym} 820 570 0 1 {name=l81 lab=D}
-C {lab_pin.sym} 780 600 0 0 {name=l82 lab=JN}
+C {lab_pin.sym} 20 570 0 1 {name=l73 lab=DB}
+C {lab_pin.sym} -20 600 0 0 {name=l74 lab=JP}
+C {lab_pin.sym} 20 630 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l76 lab=VSS}
+T {twin driver} 50 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MPJ5 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=1.2p ps=17.2u pd=8.6u}
+C {lab_pin.sym} 420 570 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 380 600 0 0 {name=l78 lab=JP}
+C {lab_pin.sym} 420 630 0 1 {name=l79 lab=DB}
+C {lab_pin.sym} 420 600 0 1 {name=l80 lab=VDD}
+T {twice the NMOS} 450 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+C {lab_pin.sym} 820 570 0 1 {name=l81 lab=DLIN}
+C {lab_pin.sym} 780 600 0 0 {name=l82 lab=K1}
 C {lab_pin.sym} 820 630 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=l84 lab=VSS}
-T {drives about 0.3 pF of switch gates} 850 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MPJ4 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=1.2p ps=17.2u pd=8.6u}
-C {lab_pin.sym} 1220 570 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=JN}
-C {lab_pin.sym} 1220 630 0 1 {name=l87 lab=D}
-C {lab_pin.sym} 1220 600 0 1 {name=l88 lab=VDD}
-T {twice the NMOS} 1250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MNJ5 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+T {drives the delay line input buffer} 850 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MP1 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=0.6p ps=9.2u pd=4.6u}
-C {lab_pin.sym} 1620 570 0 1 {name=l89 lab=DB}
-C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=JP}
+C {lab_pin.sym} 1220 570 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=K1}
+C {lab_pin.sym} 1220 630 0 1 {name=l87 lab=DLIN}
+C {lab_pin.sym} 1220 600 0 1 {name=l88 lab=VDD}
+T {twice MN1} 1250 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 1620 570 0 1 {name=l89 lab=LAT}
+C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=K1}
 C {lab_pin.sym} 1620 630 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1620 600 0 1 {name=l92 lab=VSS}
-T {twin driver} 1650 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MPJ5 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+T {50 fF comparator clock} 1650 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=1.2p ps=17.2u pd=8.6u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 2020 570 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 1980 600 0 0 {name=l94 lab=JP}
-C {lab_pin.sym} 2020 630 0 1 {name=l95 lab=DB}
+C {lab_pin.sym} 1980 600 0 0 {name=l94 lab=K1}
+C {lab_pin.sym} 2020 630 0 1 {name=l95 lab=LAT}
 C {lab_pin.sym} 2020 600 0 1 {name=l96 lab=VDD}
-T {twice the NMOS} 2050 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNJ6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {twice MN2} 2050 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 770 0 1 {name=l97 lab=DB}
-C {lab_pin.sym} -20 800 0 0 {name=l98 lab=D}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 20 770 0 1 {name=l97 lab=AZ}
+C {lab_pin.sym} -20 800 0 0 {name=l98 lab=J1}
 C {lab_pin.sym} 20 830 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l100 lab=VSS}
-T {weak pair pulls the crossing together} 50 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MPJ6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {100 fF preamp switches} 50 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+C {lab_pin.sym} 420 770 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 380 800 0 0 {name=l102 lab=J1}
+C {lab_pin.sym} 420 830 0 1 {name=l103 lab=AZ}
+C {lab_pin.sym} 420 800 0 1 {name=l104 lab=VDD}
+T {twice MN3} 450 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 420 770 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 380 800 0 0 {name=l102 lab=D}
-C {lab_pin.sym} 420 830 0 1 {name=l103 lab=DB}
-C {lab_pin.sym} 420 800 0 1 {name=l104 lab=VDD}
-T {weak, an eighth of the driver} 450 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MNJ7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 820 770 0 1 {name=l105 lab=D}
-C {lab_pin.sym} 780 800 0 0 {name=l106 lab=DB}
+C {lab_pin.sym} 820 770 0 1 {name=l105 lab=AZB}
+C {lab_pin.sym} 780 800 0 0 {name=l106 lab=AZ}
 C {lab_pin.sym} 820 830 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 820 800 0 1 {name=l108 lab=VSS}
-T {weak, an eighth of the driver} 850 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPJ7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {100 fF preamp switches} 850 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 1220 770 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 1180 800 0 0 {name=l110 lab=DB}
-C {lab_pin.sym} 1220 830 0 1 {name=l111 lab=D}
+C {lab_pin.sym} 1180 800 0 0 {name=l110 lab=AZ}
+C {lab_pin.sym} 1220 830 0 1 {name=l111 lab=AZB}
 C {lab_pin.sym} 1220 800 0 1 {name=l112 lab=VDD}
-T {weak, an eighth of the driver} 1250 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {twice MN4} 1250 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 1620 770 0 1 {name=l113 lab=DLIN}
-C {lab_pin.sym} 1580 800 0 0 {name=l114 lab=K1}
-C {lab_pin.sym} 1620 830 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 1620 800 0 1 {name=l116 lab=VSS}
-T {drives the delay line input buffer} 1650 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 800 0 0 {name=MP1 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 1620 770 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 1580 800 0 0 {name=l114 lab=M}
+C {lab_pin.sym} 1620 830 0 1 {name=l115 lab=PN}
+C {lab_pin.sym} 1620 800 0 1 {name=l116 lab=VDD}
+T {NAND of M and CAL} 1650 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 800 0 0 {name=MP6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=0.6p ps=9.2u pd=4.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 2020 770 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 1980 800 0 0 {name=l118 lab=K1}
-C {lab_pin.sym} 2020 830 0 1 {name=l119 lab=DLIN}
+C {lab_pin.sym} 1980 800 0 0 {name=l118 lab=CAL}
+C {lab_pin.sym} 2020 830 0 1 {name=l119 lab=PN}
 C {lab_pin.sym} 2020 800 0 1 {name=l120 lab=VDD}
-T {twice MN1} 2050 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {small, CAL is static} 2050 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 20 970 0 1 {name=l121 lab=LAT}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=K1}
-C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 20 970 0 1 {name=l121 lab=PN}
+C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=M}
+C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=NP}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=VSS}
-T {50 fF comparator clock} 50 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 420 970 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} 380 1000 0 0 {name=l126 lab=K1}
-C {lab_pin.sym} 420 1030 0 1 {name=l127 lab=LAT}
-C {lab_pin.sym} 420 1000 0 1 {name=l128 lab=VDD}
-T {twice MN2} 450 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {small load on M} 50 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 820 970 0 1 {name=l129 lab=AZ}
-C {lab_pin.sym} 780 1000 0 0 {name=l130 lab=J1}
+C {lab_pin.sym} 420 970 0 1 {name=l125 lab=NP}
+C {lab_pin.sym} 380 1000 0 0 {name=l126 lab=CAL}
+C {lab_pin.sym} 420 1030 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 420 1000 0 1 {name=l128 lab=VSS}
+T {small, CAL is static} 450 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 820 970 0 1 {name=l129 lab=PIL}
+C {lab_pin.sym} 780 1000 0 0 {name=l130 lab=PN}
 C {lab_pin.sym} 820 1030 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 820 1000 0 1 {name=l132 lab=VSS}
-T {100 fF preamp switches} 850 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {100 fF pilot capacitor} 850 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP7 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 1220 970 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=J1}
-C {lab_pin.sym} 1220 1030 0 1 {name=l135 lab=AZ}
+C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=PN}
+C {lab_pin.sym} 1220 1030 0 1 {name=l135 lab=PIL}
 C {lab_pin.sym} 1220 1000 0 1 {name=l136 lab=VDD}
-T {twice MN3} 1250 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 1620 970 0 1 {name=l137 lab=AZB}
-C {lab_pin.sym} 1580 1000 0 0 {name=l138 lab=AZ}
-C {lab_pin.sym} 1620 1030 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1620 1000 0 1 {name=l140 lab=VSS}
-T {100 fF preamp switches} 1650 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 2020 970 0 1 {name=l141 lab=VDD}
-C {lab_pin.sym} 1980 1000 0 0 {name=l142 lab=AZ}
-C {lab_pin.sym} 2020 1030 0 1 {name=l143 lab=AZB}
-C {lab_pin.sym} 2020 1000 0 1 {name=l144 lab=VDD}
-T {twice MN4} 2050 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 20 1170 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=M}
-C {lab_pin.sym} 20 1230 0 1 {name=l147 lab=PN}
-C {lab_pin.sym} 20 1200 0 1 {name=l148 lab=VDD}
-T {NAND of M and CAL} 50 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MP6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 420 1170 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} 380 1200 0 0 {name=l150 lab=CAL}
-C {lab_pin.sym} 420 1230 0 1 {name=l151 lab=PN}
-C {lab_pin.sym} 420 1200 0 1 {name=l152 lab=VDD}
-T {small, CAL is static} 450 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 820 1170 0 1 {name=l153 lab=PN}
-C {lab_pin.sym} 780 1200 0 0 {name=l154 lab=M}
-C {lab_pin.sym} 820 1230 0 1 {name=l155 lab=NP}
-C {lab_pin.sym} 820 1200 0 1 {name=l156 lab=VSS}
-T {small load on M} 850 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 1220 1170 0 1 {name=l157 lab=NP}
-C {lab_pin.sym} 1180 1200 0 0 {name=l158 lab=CAL}
-C {lab_pin.sym} 1220 1230 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1220 1200 0 1 {name=l160 lab=VSS}
-T {small, CAL is static} 1250 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 1620 1170 0 1 {name=l161 lab=PIL}
-C {lab_pin.sym} 1580 1200 0 0 {name=l162 lab=PN}
-C {lab_pin.sym} 1620 1230 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 1620 1200 0 1 {name=l164 lab=VSS}
-T {100 fF pilot capacitor} 1650 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MP7 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 2020 1170 0 1 {name=l165 lab=VDD}
-C {lab_pin.sym} 1980 1200 0 0 {name=l166 lab=PN}
-C {lab_pin.sym} 2020 1230 0 1 {name=l167 lab=PIL}
-C {lab_pin.sym} 2020 1200 0 1 {name=l168 lab=VDD}
-T {twice MN7} 2050 1190 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=Cw1 value=2f m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l169 lab=KP}
-C {lab_pin.sym} 0 1430 0 0 {name=l170 lab=VSS}
-C {capa.sym} 400 1400 0 0 {name=Cw2 value=2f m=1}
-C {lab_pin.sym} 400 1370 0 0 {name=l171 lab=KN}
-C {lab_pin.sym} 400 1430 0 0 {name=l172 lab=VSS}
-C {capa.sym} 800 1400 0 0 {name=Cw3 value=2f m=1}
-C {lab_pin.sym} 800 1370 0 0 {name=l173 lab=JP}
-C {lab_pin.sym} 800 1430 0 0 {name=l174 lab=VSS}
-C {capa.sym} 1200 1400 0 0 {name=Cw4 value=2f m=1}
-C {lab_pin.sym} 1200 1370 0 0 {name=l175 lab=JN}
-C {lab_pin.sym} 1200 1430 0 0 {name=l176 lab=VSS}
+T {twice MN7} 1250 990 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1000 0 0 {name=Cw1 value=2f m=1}
+C {lab_pin.sym} 1600 970 0 0 {name=l137 lab=KP}
+C {lab_pin.sym} 1600 1030 0 0 {name=l138 lab=VSS}
+C {capa.sym} 2000 1000 0 0 {name=Cw2 value=2f m=1}
+C {lab_pin.sym} 2000 970 0 0 {name=l139 lab=KN}
+C {lab_pin.sym} 2000 1030 0 0 {name=l140 lab=VSS}
+C {capa.sym} 0 1200 0 0 {name=Cw3 value=2f m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l141 lab=JP}
+C {lab_pin.sym} 0 1230 0 0 {name=l142 lab=VSS}
+C {capa.sym} 400 1200 0 0 {name=Cw4 value=2f m=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l143 lab=JN}
+C {lab_pin.sym} 400 1230 0 0 {name=l144 lab=VSS}

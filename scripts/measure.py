@@ -60,11 +60,11 @@ def window(time, value, start, length, points=4096):
 # figures
 # ---------------------------------------------------------------------------
 def fit_tones(time, value, frequencies, start, length):
-    """Least-squares amplitudes of the given tones over a window of whole periods."""
+    """Least-squares amplitudes of the given tones over a window of whole half periods."""
     for frequency in frequencies:
-        periods = length * frequency
-        if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-            raise MeasureError("%g Hz has no whole number of periods in %g s" % (frequency, length))
+        halves = 2 * length * frequency
+        if abs(halves - round(halves)) > 1e-6 or round(halves) < 1:
+            raise MeasureError("%g Hz has no whole number of half periods in %g s" % (frequency, length))
     grid, samples = window(time, value, start, length)
     columns = [np.ones_like(grid)]
     for frequency in frequencies:
@@ -73,10 +73,10 @@ def fit_tones(time, value, frequencies, start, length):
     return [math.hypot(solution[1 + 2 * index], solution[2 + 2 * index]) for index in range(len(frequencies))]
 
 
-def tone_gain_db(time, value, frequency, amplitude, start, periods=1):
+def tone_gain_db(time, value, frequency, amplitude, start, length=None):
     if amplitude <= 0:
         raise MeasureError("input amplitude must be positive")
-    output = fit_tones(time, value, [frequency], start, periods / frequency)[0]
+    output = fit_tones(time, value, [frequency], start, length if length else 1 / frequency)[0]
     if output <= 0:
         raise MeasureError("no tone at the output")
     return 20 * math.log10(output / amplitude)
@@ -170,7 +170,7 @@ def main(argv=None):
         time = column(table, "time")
         if arguments.kind == "tone":
             value = difference(table, arguments.positive, arguments.negative)
-            figure = tone_gain_db(time, value, arguments.freq[0], arguments.amp[0], arguments.start)
+            figure = tone_gain_db(time, value, arguments.freq[0], arguments.amp[0], arguments.start, arguments.length)
         elif arguments.kind == "bandwidth":
             value = difference(table, arguments.positive, arguments.negative)
             figure = bandwidth_hz(time, value, arguments.freq, arguments.amp[0], arguments.start, arguments.length) / 1e3

@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * fixture.spice   catchop_analog as every channel bench drives it
 * ---------------------------------------------------------------------------
-* IBIAS from a 10 uA source, CLK at VDDD level through 200 Ohm with 2 ns edges,
+* IBIAS from a 10 uA source, CLK at VDDD level through 200 Ohm with 2 ns edges
+* (each edge a ten-segment PWL, so that no time step spans it),
 * CODE and CAL from VDDD-level sources set by parameters, the bridge fixture
 * with its differential signal v(SIG) and common-mode signal v(CM), and 10 pF
 * on each output. VDD and VDDD
@@ -17,21 +18,36 @@
 * its outputs outp and outn.
 
 .param clkhigh=2.5u
+.param bound_input=0.5n bound_ramp=2n bound_trip=0.3n bound_slow=0.5n bound_edge=0.3n
 
 .subckt fixture SIG CM VDD VDDD OUTP OUTN DEC code=12 rbridge=4.3k cal=0 noisy=1
 
 * bias and clock
 IB    VDD ibias 10u
-VCLK  clks 0 pulse(0 {vddd} 0 2n 2n {clkhigh-2n} 5u)
+VCLK  clks 0 pwl(0 0 0.2n {0.1*vddd} 0.4n {0.2*vddd} 0.6n {0.3*vddd} 0.8n {0.4*vddd} 1n {0.5*vddd} 1.2n {0.6*vddd} 1.4n {0.7*vddd} 1.6n {0.8*vddd} 1.8n {0.9*vddd} 2n {1*vddd}
++ {clkhigh+0n} {1*vddd} {clkhigh+0.2n} {0.9*vddd} {clkhigh+0.4n} {0.8*vddd} {clkhigh+0.6n} {0.7*vddd} {clkhigh+0.8n} {0.6*vddd} {clkhigh+1n} {0.5*vddd} {clkhigh+1.2n} {0.4*vddd} {clkhigh+1.4n} {0.3*vddd} {clkhigh+1.6n} {0.2*vddd} {clkhigh+1.8n} {0.1*vddd} {clkhigh+2n} {0*vddd} 5u 0) r=0
 RCLK  clks clk 200
 
-* delay code and mode
-VCAL  calin 0 {vddd*cal}
-VC0   code0 0 {vddd*(code - 2*floor(code/2))}
-VC1   code1 0 {vddd*(floor(code/2) - 2*floor(code/4))}
-VC2   code2 0 {vddd*(floor(code/4) - 2*floor(code/8))}
-VC3   code3 0 {vddd*(floor(code/8) - 2*floor(code/16))}
-VC4   code4 0 {vddd*floor(code/16)}
+* delay code and mode, each through 2 kOhm and 2 pF so that a step made by
+* alter reaches the level shifters as a 4 ns edge
+VCAL  cals  0 {vddd*cal}
+VC0   code0s 0 {vddd*(code - 2*floor(code/2))}
+VC1   code1s 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+VC2   code2s 0 {vddd*(floor(code/4) - 2*floor(code/8))}
+VC3   code3s 0 {vddd*(floor(code/8) - 2*floor(code/16))}
+VC4   code4s 0 {vddd*floor(code/16)}
+RCAL  cals   calin 2k
+RC0   code0s code0 2k
+RC1   code1s code1 2k
+RC2   code2s code2 2k
+RC3   code3s code3 2k
+RC4   code4s code4 2k
+CCAL  calin 0 2p
+CC0   code0 0 2p
+CC1   code1 0 2p
+CC2   code2 0 2p
+CC3   code3 0 2p
+CC4   code4 0 2p
 
 * bridge and channel
 xbridge brtb brb inp inn SIG CM bridge rbridge={rbridge} noisy={noisy}
@@ -39,6 +55,26 @@ VBRT  brt brtb 0
 xdut  VDD 0 VDDD ibias clk calin code0 code1 code2 code3 code4 brt brb inp inn OUTP OUTN DEC catchop_analog
 CLP   OUTP 0 10p
 CLN   OUTN 0 10p
+
+* time-step bounds where a slow node trips a chain of fast stages: the code
+* and mode inputs, the ramp nearing the delay line's detector, the
+* detector's own steep rise, and the last two slow stages of the delay
+* line's reset-pulse chain
+NCAL  calin          VDDD step_input
+NC0   code0          VDDD step_input
+NC1   code1          VDDD step_input
+NC2   code2          VDDD step_input
+NC3   code3          VDDD step_input
+NC4   code4          VDDD step_input
+NRAMP xdut.xdelay.r  VDD  step_ramp
+NTRIP xdut.xdelay.t1 VDD  step_trip
+NSLOW xdut.xdelay.h3 VDD  step_slow
+NEDGE xdut.xdelay.h4 VDD  step_edge
+.model step_input step_guard low=0.05 high=0.95 bound={bound_input}
+.model step_ramp  step_guard low=0.42 high=0.62 bound={bound_ramp}
+.model step_trip  step_guard low=0.12 high=0.75 bound={bound_trip}
+.model step_slow  step_guard low=0.2  high=0.8  bound={bound_slow}
+.model step_edge  step_guard low=0.1  high=0.97 bound={bound_edge}
 .ends fixture
 
 .ic v(xfix.xdut.xavg.mp)={0.591*vdd} v(xfix.xdut.xavg.xc1.1)={0.591*vdd} v(xfix.xdut.xavg.xc2.1)={0.591*vdd}

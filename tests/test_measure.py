@@ -44,6 +44,20 @@ def test_tone_gain_halved_output_reads_6db_less():
     assert measure.tone_gain_db(time, value, 5e3, 10e-3, 20e-6) == pytest.approx(20.0, abs=0.01)
 
 
+def test_tone_gain_over_half_period():
+    time = np.linspace(0, 120e-6, 24001)
+    ripple = 5e-3 * np.sin(2 * math.pi * 200e3 * time)
+    value = 0.2 * np.sin(2 * math.pi * 5e3 * time + 1.1) - 0.03 + ripple
+    assert measure.tone_gain_db(time, value, 5e3, 10e-3, 15e-6, 100e-6) == pytest.approx(26.0206, abs=0.02)
+
+
+def test_tone_half_period_halved_output_reads_6db_less():
+    time = np.linspace(0, 120e-6, 24001)
+    full = measure.tone_gain_db(time, 0.2 * np.sin(2 * math.pi * 5e3 * time), 5e3, 10e-3, 15e-6, 100e-6)
+    half = measure.tone_gain_db(time, 0.1 * np.sin(2 * math.pi * 5e3 * time), 5e3, 10e-3, 15e-6, 100e-6)
+    assert full - half == pytest.approx(6.0206, abs=0.01)
+
+
 def test_tone_needs_whole_periods():
     time = np.linspace(0, 220e-6, 2001)
     with pytest.raises(measure.MeasureError):

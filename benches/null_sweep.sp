@@ -1,0 +1,108 @@
+* null_sweep   channel offset against delay code, CAL or normal mode
+* ---------------------------------------------------------------------------
+* One run per mode and bridge. After a 10 us warm-up the code steps from
+* code_first to code_last; at each code the averager is preset twice to the
+* mean of the last period and the output difference is read over one period.
+* Figures are referred to the input with the nominal gain of 20. In CAL mode
+* the peak differential kick at the amplifier input is read too. A linear
+* interpolation between the two codes around the sign change gives the null.
+* pilot_double adds a second pilot capacitor and its balancing twin.
+.include $ROOT/spice/catchop_analog.spice
+.include $ROOT/spice/bridge.spice
+.include $ROOT/spice/fixture.spice
+.param rbridge=4.3k cal_mode=0 pilot_double=0
+.param code_first=4 code_last=28 code_step=2
+.csparam code_first={code_first}
+.csparam code_last={code_last}
+.csparam code_step={code_step}
+.csparam cal_mode={cal_mode}
+
+VDD   vdd 0 pwl(0 0 2u {vdd})
+VDDD  vddd 0 pwl(0 0 2u {vddd})
+VSIG  sig 0 0
+xfix  sig 0 vdd vddd outp outn dec fixture code={code_first} cal={cal_mode} rbridge={rbridge}
+
+.if (pilot_double == 1)
+XCPIL2 xfix.xdut.ap xfix.xdut.pil cap_cmim w=6.8e-6 l=6.8e-6
+XCBAL2 xfix.xdut.an 0 cap_cmim w=6.8e-6 l=6.8e-6
+.endif
+
+.include $ROOT/spice/preset.spice
+
+.control
+save outp outn vddd xfix.xdut.ap xfix.xdut.an
+let tnow = 10u
+stop when time = $&tnow
+tran 5n 500u 0 20n uic
+let vd = v(vddd)[length(time)-1]
+meas tran meanp avg v(outp) from=5u to=10u
+meas tran meann avg v(outn) from=5u to=10u
+let mp = meanp
+let mn = meann
+
+let code = code_first
+let count = 0
+let kick_mv = 0
+let previous_uv = 0
+let null_code = -1
+let slope_uv = 0
+let low_uv = 1e9
+let high_uv = -1e9
+while code < code_last + 0.5
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b4 = floor(code/16)
+  alter v.xfix.vc0 dc = $&b0*$&vd
+  alter v.xfix.vc1 dc = $&b1*$&vd
+  alter v.xfix.vc2 dc = $&b2*$&vd
+  alter v.xfix.vc3 dc = $&b3*$&vd
+  alter v.xfix.vc4 dc = $&b4*$&vd
+  repeat 2
+    alter vpp dc = $&mp
+    alter vpn dc = $&mn
+    alter vpc dc = 1
+    let tstop = tnow + 0.3u
+    stop when time = $&tstop
+    resume
+    alter vpc dc = 0
+    let tfrom = tnow + 4u
+    let tnow = tnow + 9u
+    stop when time = $&tnow
+    resume
+    meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
+    meas tran meann avg v(outn) from=$&tfrom to=$&tnow
+    let mp = meanp
+    let mn = meann
+  end
+  let input_uv = (mp - mn)/20*1e6
+  if cal_mode > 0.5
+    meas tran kick_max max v(xfix.xdut.ap, xfix.xdut.an) from=$&tfrom to=$&tnow
+    meas tran kick_min min v(xfix.xdut.ap, xfix.xdut.an) from=$&tfrom to=$&tnow
+    if abs(kick_max)*1e3 > kick_mv
+      let kick_mv = abs(kick_max)*1e3
+    end
+    if abs(kick_min)*1e3 > kick_mv
+      let kick_mv = abs(kick_min)*1e3
+    end
+  end
+  echo "code $&code: input-referred $&input_uv uV"
+  if input_uv < low_uv
+    let low_uv = input_uv
+  end
+  if input_uv > high_uv
+    let high_uv = input_uv
+  end
+  if (count > 0) & (null_code < 0) & (input_uv*previous_uv <= 0)
+    let null_code = code - code_step*input_uv/(input_uv - previous_uv)
+    let slope_uv = (input_uv - previous_uv)/code_step
+  end
+  let previous_uv = input_uv
+  let count = count + 1
+  let code = code + code_step
+end
+let span_uv = high_uv - low_uv
+print null_code slope_uv span_uv kick_mv
+.endc
+.end

@@ -90,15 +90,44 @@ the 5 kHz tone gain is 25.5 dB against a DC gain of 26.0 dB at typical. It
 is not fixed yet. A larger first averager resistor, with the capacitors
 swapped between the two poles, would cut the loss to about 2%.
 
-## 12. Whole channel: time step too small at clock edges
+## 12. Whole channel: time step too small
 
-The first full sign-off run lost runs at the fast corner, and with trtol=1
-at every corner, to "timestep too small" at CLK edges (channel, bw, cal,
-cmrr). The floating offset-storage and latch nodes leave the matrix nearly
-singular while the clock path switches. The channel benches now set
-rshunt=1e10, 100 pS from every node to ground, which let the channel bench
-run to 160 us at typical and at the fast corner. It is not a cure: the last
-sign-off run still lost 8 of 39 transient runs in the same way (listed in
-signoff/pending), and the shunt moved the nominal calibrated offset at
-typical from +0.05 uV to -2.5 uV, so the offset figures carry a bench
-artefact of that size. A proper fix is open.
+The first full sign-off run lost 8 of 39 transient runs to "timestep too
+small", and a repeat of 15 cal runs at typical and slow lost 6 more, at
+7.6 to 283 us. A simulator shunt (rshunt=1e10) did not cure it.
+
+A Verilog-A probe that prints every Newton iteration showed the cause. The
+kit's MOS models run through OSDI, which applies no voltage limiting and no
+predictor, so each retry after a rejected time step starts from the last
+iterate of the rejected attempt. Where one step spans a slow node that trips
+a chain of fast stages (the ramp reaching the delay line's detector, the end
+of its reset-pulse chain, the clock input edge), the iteration ran away to
+hundreds of volts and then to NaN, and every shorter retry started from the
+NaN. The fix has three parts.
+
+- The channel fixture bounds the time step while those slow nodes pass
+  their trip region (benches/step_guard.va, a bench element that carries no
+  current): 1 ns while the ramp is between 0.3 and 0.65 VDD, and 0.25 ns
+  while the detector output or the third reset-chain stage is between 0.1
+  and 0.9 VDD, and 0.2 ns during the clock input edge.
+- The delay line's latch keeper now acts through 0.95 MOhm of rhigh with a
+  75 fF hold capacitor, where a keeper gate fought the pass gate and the
+  iteration cycled between the latch's two states. phase_gen's weak
+  cross-coupled pairs, another regenerative loop on the same path, are gone.
+- Every step that a bench makes has an edge: code and mode through 2 kOhm
+  and 2 pF in the fixture, the cal signal through 1 kOhm and 5 pF, and the
+  averager preset and start-up clamps as conductances that ramp with their
+  control instead of ideal switches. XSPICE switches were not used because
+  ngspice cuts trtol to 1 when they are present.
+
+## 13. Whole channel: demodulator edge 8 ns early
+
+The same probe showed that the delay line's output switched up to 8.6 ns
+before its latch enable, at typical with code 12 (DL at 102 ns, T at 111 ns
+after the clock edge). A rejected 9 ns step had flipped the weak latch, and
+the retry started from the flipped state and stayed there, so the channel's
+effective delay depended on the step history. The delay_line bench was not
+affected because it limits the step to 2 ns. With the step bound of entry 12
+the latch follows T within 0.3 ns. Every channel figure before this fix,
+including the found codes and offsets in the earlier results, carried this
+error.
