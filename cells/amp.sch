@@ -7,7 +7,7 @@ E {}
 T {amp.sch   two-stage Miller DDA, CMFB and rppd divider} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/amp_sch.py, edit that script. Both pairs take their tails from one mirror, so gm1/gm2 = 1.
 The CMFB senses the divider midpoint CMS and drives the whole first-stage load, so
-neither rail is a resting state. Cw* are estimated wire loads.} 0 -520 0 0 0.25 0.25 {}
+neither rail is a resting state. Cw1 to Cw21 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=INP}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=OUTP}
@@ -234,21 +234,66 @@ C {sg13g2_pr/rppd.sym} 3600 450 0 0 {name=RF8 w=2e-6 l=117e-6 model=rppd body=VS
 C {lab_pin.sym} 3600 420 0 0 {name=l107 lab=F7}
 C {lab_pin.sym} 3600 480 0 0 {name=l108 lab=FBN}
 T {Rf segment} 3630 440 0 0 0.2 0.2 {}
-C {capa.sym} 0 650 0 0 {name=CwXP value=5f m=1}
+C {capa.sym} 0 650 0 0 {name=Cw1 value=5f m=1}
 C {lab_pin.sym} 0 620 0 0 {name=l109 lab=XP}
 C {lab_pin.sym} 0 680 0 0 {name=l110 lab=VSS}
-C {capa.sym} 400 650 0 0 {name=CwXN value=5f m=1}
+C {capa.sym} 400 650 0 0 {name=Cw2 value=5f m=1}
 C {lab_pin.sym} 400 620 0 0 {name=l111 lab=XN}
 C {lab_pin.sym} 400 680 0 0 {name=l112 lab=VSS}
-C {capa.sym} 800 650 0 0 {name=CwVC value=5f m=1}
+C {capa.sym} 800 650 0 0 {name=Cw3 value=5f m=1}
 C {lab_pin.sym} 800 620 0 0 {name=l113 lab=VC}
 C {lab_pin.sym} 800 680 0 0 {name=l114 lab=VSS}
-C {capa.sym} 1200 650 0 0 {name=CwTAPP value=5f m=1}
+C {capa.sym} 1200 650 0 0 {name=Cw4 value=5f m=1}
 C {lab_pin.sym} 1200 620 0 0 {name=l115 lab=TAPP}
 C {lab_pin.sym} 1200 680 0 0 {name=l116 lab=VSS}
-C {capa.sym} 1600 650 0 0 {name=CwTAPN value=5f m=1}
+C {capa.sym} 1600 650 0 0 {name=Cw5 value=5f m=1}
 C {lab_pin.sym} 1600 620 0 0 {name=l117 lab=TAPN}
 C {lab_pin.sym} 1600 680 0 0 {name=l118 lab=VSS}
-C {capa.sym} 2000 650 0 0 {name=CwCMS value=5f m=1}
+C {capa.sym} 2000 650 0 0 {name=Cw6 value=5f m=1}
 C {lab_pin.sym} 2000 620 0 0 {name=l119 lab=CMS}
 C {lab_pin.sym} 2000 680 0 0 {name=l120 lab=VSS}
+C {capa.sym} 2400 650 0 0 {name=Cw7 value=3f m=1}
+C {lab_pin.sym} 2400 620 0 0 {name=l121 lab=TAIL1}
+C {lab_pin.sym} 2400 680 0 0 {name=l122 lab=VSS}
+C {capa.sym} 2800 650 0 0 {name=Cw8 value=3f m=1}
+C {lab_pin.sym} 2800 620 0 0 {name=l123 lab=TAIL2}
+C {lab_pin.sym} 2800 680 0 0 {name=l124 lab=VSS}
+C {capa.sym} 3200 650 0 0 {name=Cw9 value=3f m=1}
+C {lab_pin.sym} 3200 620 0 0 {name=l125 lab=SC1}
+C {lab_pin.sym} 3200 680 0 0 {name=l126 lab=VSS}
+C {capa.sym} 3600 650 0 0 {name=Cw10 value=3f m=1}
+C {lab_pin.sym} 3600 620 0 0 {name=l127 lab=SC2}
+C {lab_pin.sym} 3600 680 0 0 {name=l128 lab=VSS}
+C {capa.sym} 4000 650 0 0 {name=Cw11 value=2f m=1}
+C {lab_pin.sym} 4000 620 0 0 {name=l129 lab=DR}
+C {lab_pin.sym} 4000 680 0 0 {name=l130 lab=VSS}
+C {capa.sym} 0 800 0 0 {name=Cw12 value=1f m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l131 lab=ZP}
+C {lab_pin.sym} 0 830 0 0 {name=l132 lab=VSS}
+C {capa.sym} 400 800 0 0 {name=Cw13 value=1f m=1}
+C {lab_pin.sym} 400 770 0 0 {name=l133 lab=ZN}
+C {lab_pin.sym} 400 830 0 0 {name=l134 lab=VSS}
+C {capa.sym} 800 800 0 0 {name=Cw14 value=10f m=1}
+C {lab_pin.sym} 800 770 0 0 {name=l135 lab=OUTP}
+C {lab_pin.sym} 800 830 0 0 {name=l136 lab=VSS}
+C {capa.sym} 1200 800 0 0 {name=Cw15 value=10f m=1}
+C {lab_pin.sym} 1200 770 0 0 {name=l137 lab=OUTN}
+C {lab_pin.sym} 1200 830 0 0 {name=l138 lab=VSS}
+C {capa.sym} 1600 800 0 0 {name=Cw16 value=1f m=1}
+C {lab_pin.sym} 1600 770 0 0 {name=l139 lab=F1}
+C {lab_pin.sym} 1600 830 0 0 {name=l140 lab=VSS}
+C {capa.sym} 2000 800 0 0 {name=Cw17 value=1f m=1}
+C {lab_pin.sym} 2000 770 0 0 {name=l141 lab=F2}
+C {lab_pin.sym} 2000 830 0 0 {name=l142 lab=VSS}
+C {capa.sym} 2400 800 0 0 {name=Cw18 value=1f m=1}
+C {lab_pin.sym} 2400 770 0 0 {name=l143 lab=F3}
+C {lab_pin.sym} 2400 830 0 0 {name=l144 lab=VSS}
+C {capa.sym} 2800 800 0 0 {name=Cw19 value=1f m=1}
+C {lab_pin.sym} 2800 770 0 0 {name=l145 lab=F5}
+C {lab_pin.sym} 2800 830 0 0 {name=l146 lab=VSS}
+C {capa.sym} 3200 800 0 0 {name=Cw20 value=1f m=1}
+C {lab_pin.sym} 3200 770 0 0 {name=l147 lab=F6}
+C {lab_pin.sym} 3200 830 0 0 {name=l148 lab=VSS}
+C {capa.sym} 3600 800 0 0 {name=Cw21 value=1f m=1}
+C {lab_pin.sym} 3600 770 0 0 {name=l149 lab=F7}
+C {lab_pin.sym} 3600 830 0 0 {name=l150 lab=VSS}

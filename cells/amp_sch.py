@@ -5,14 +5,19 @@
 """The DDA is a grid of mirror units, pairs and divider segments. Run from the
 project root; it rewrites cells/amp.sch."""
 
-from sheet import Sheet
+from sheet import Sheet, wire_note
+
+# OUTP and OUTN run to the shaper, the servo and the divider
+LOADS = [("XP", "5f"), ("XN", "5f"), ("VC", "5f"), ("TAPP", "5f"), ("TAPN", "5f"), ("CMS", "5f"), ("TAIL1", "3f"),
+         ("TAIL2", "3f"), ("SC1", "3f"), ("SC2", "3f"), ("DR", "2f"), ("ZP", "1f"), ("ZN", "1f"), ("OUTP", "10f"),
+         ("OUTN", "10f"), ("F1", "1f"), ("F2", "1f"), ("F3", "1f"), ("F5", "1f"), ("F6", "1f"), ("F7", "1f")]
 
 
 def amp():
     sheet = Sheet("amp.sch   two-stage Miller DDA, CMFB and rppd divider",
                   "Typed out by cells/amp_sch.py, edit that script. Both pairs take their tails from "
                   "one mirror, so gm1/gm2 = 1.\nThe CMFB senses the divider midpoint CMS and drives the "
-                  "whole first-stage load, so\nneither rail is a resting state. Cw* are estimated wire loads.")
+                  "whole first-stage load, so\nneither rail is a resting state. " + wire_note(LOADS))
     sheet.pins([("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "FBP"),
                 ("ipin", "FBN"), ("ipin", "VREF"), ("ipin", "IBN"), ("iopin", "VDD"), ("iopin", "VSS")])
 
@@ -66,8 +71,8 @@ def amp():
 
     # wire loads
     y = 650
-    for index, net in enumerate(["XP", "XN", "VC", "TAPP", "TAPN", "CMS"]):
-        sheet.wire_load("Cw" + net, index * 400, y, net, "5f")
+    for index, (net, value) in enumerate(LOADS):
+        sheet.wire_load("Cw%d" % (index + 1), 400 * (index % 11), y + 150 * (index // 11), net, value)
     sheet.write("cells/amp.sch")
 
 

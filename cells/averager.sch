@@ -6,7 +6,8 @@ S {}
 E {}
 T {averager.sch   two-pole rhigh and cap_cmim averager} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/comparator_sch.py, edit that script. Sections of 0.95 MOhm with 32 pF
-and 3.8 MOhm with 8 pF, natural frequency 5 kHz. It ends on the preamplifier's gates.} 0 -520 0 0 0.25 0.25 {}
+and 3.8 MOhm with 8 pF, natural frequency 5 kHz. It ends on the preamplifier's gates.
+Cw1 to Cw4 are wire-load estimates. Every net holds pF of cap_cmim, so they stay small.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=INP}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=OUTP}
@@ -52,3 +53,15 @@ C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C6 model=cap_cmim w=73e-6 l=73e-6 
 C {lab_pin.sym} 1600 170 0 0 {name=l19 lab=OUTN}
 C {lab_pin.sym} 1600 230 0 0 {name=l20 lab=VSS}
 T {8 pF, second pole, kT/C 23 uV} 1630 190 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=Cw1 value=2f m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l21 lab=MP}
+C {lab_pin.sym} 0 430 0 0 {name=l22 lab=VSS}
+C {capa.sym} 400 400 0 0 {name=Cw2 value=2f m=1}
+C {lab_pin.sym} 400 370 0 0 {name=l23 lab=MN}
+C {lab_pin.sym} 400 430 0 0 {name=l24 lab=VSS}
+C {capa.sym} 800 400 0 0 {name=Cw3 value=3f m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l25 lab=OUTP}
+C {lab_pin.sym} 800 430 0 0 {name=l26 lab=VSS}
+C {capa.sym} 1200 400 0 0 {name=Cw4 value=3f m=1}
+C {lab_pin.sym} 1200 370 0 0 {name=l27 lab=OUTN}
+C {lab_pin.sym} 1200 430 0 0 {name=l28 lab=VSS}

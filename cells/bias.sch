@@ -7,7 +7,8 @@ E {}
 T {bias.sch   IBIAS mirror to every block} 0 -420 0 0 0.4 0.4 {}
 T {Each output sources 10 uA into the NMOS diode of its block.
 Long devices keep the mirror ratio within a few percent
-without cascodes. Cw* are estimated wire loads.} 0 -380 0 0 0.25 0.25 {}
+without cascodes. Cw1 to Cw5 are wire-load estimates,
+the outputs run across the die to their blocks.} 0 -380 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -280 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} 200 -280 0 0 {name=p2 lab=IAMP}
 C {opin.sym} 200 -250 0 0 {name=p3 lab=ISERVO}
@@ -68,3 +69,12 @@ C {lab_pin.sym} 300 130 0 0 {name=l26 lab=VSS}
 C {capa.sym} 300 250 0 0 {name=Cw2 value=20f m=1}
 C {lab_pin.sym} 300 220 0 0 {name=l27 lab=IBIAS}
 C {lab_pin.sym} 300 280 0 0 {name=l28 lab=VSS}
+C {capa.sym} 300 400 0 0 {name=Cw3 value=20f m=1}
+C {lab_pin.sym} 300 370 0 0 {name=l29 lab=IAMP}
+C {lab_pin.sym} 300 430 0 0 {name=l30 lab=VSS}
+C {capa.sym} 450 400 0 0 {name=Cw4 value=20f m=1}
+C {lab_pin.sym} 450 370 0 0 {name=l31 lab=ISERVO}
+C {lab_pin.sym} 450 430 0 0 {name=l32 lab=VSS}
+C {capa.sym} 600 400 0 0 {name=Cw5 value=20f m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l33 lab=IPRE}
+C {lab_pin.sym} 600 430 0 0 {name=l34 lab=VSS}

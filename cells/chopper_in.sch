@@ -7,7 +7,7 @@ E {}
 T {chopper_in.sch   input modulator with calibration branches} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/tg_array.py, edit that script. In CAL the bridge is cut and both modulator inputs
 are fed from BP through R_cal while the modulator keeps switching, so its own spikes stay.
-The pilot capacitor on AP is driven by PIL (M and CAL), its twin on AN is static. Cw* are estimated wire loads.} 0 -520 0 0 0.25 0.25 {}
+The pilot capacitor on AP is driven by PIL (M and CAL), its twin on AN is static. Cw1 to Cw6 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=BP}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=BN}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=AP}
@@ -183,3 +183,9 @@ C {lab_pin.sym} 1850 30 0 0 {name=l82 lab=VSS}
 C {capa.sym} 2000 0 0 0 {name=Cw4 value=30f m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l83 lab=AN}
 C {lab_pin.sym} 2000 30 0 0 {name=l84 lab=VSS}
+C {capa.sym} 2150 0 0 0 {name=Cw5 value=2f m=1}
+C {lab_pin.sym} 2150 -30 0 0 {name=l85 lab=RC1}
+C {lab_pin.sym} 2150 30 0 0 {name=l86 lab=VSS}
+C {capa.sym} 2300 0 0 0 {name=Cw6 value=2f m=1}
+C {lab_pin.sym} 2300 -30 0 0 {name=l87 lab=RC2}
+C {lab_pin.sym} 2300 30 0 0 {name=l88 lab=VSS}

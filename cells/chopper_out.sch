@@ -6,7 +6,7 @@ S {}
 E {}
 T {chopper_out.sch   demodulator, four transmission gates} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/tg_array.py, edit that script. The gates drive the output low-pass,
-whose 88 kOhm makes their Ron negligible. Cw* are estimated wire loads.} 0 -520 0 0 0.25 0.25 {}
+whose 88 kOhm makes their Ron negligible. Cw1 and Cw2 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=INP}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=OUTP}

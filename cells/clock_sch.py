@@ -6,7 +6,7 @@
 the project root; it rewrites cells/level_up.sch, cells/level_down.sch,
 cells/delay_line.sch and cells/phase_gen.sch."""
 
-from sheet import draw, mim, resistor, rows_of, wire
+from sheet import draw, mim, resistor, rows_of, wire_note, wires
 from sheet import nmos as sheet_nmos
 from sheet import pmos as sheet_pmos
 
@@ -28,7 +28,7 @@ def inverter(name, a, y, wn, wp, ln=0.45, lp=0.4, note="", pnote=None):
 # level_up: VDDD to VDD
 # ---------------------------------------------------------------------------
 LEVEL_UP = dict(wn_in=2.0, wp_in=5.5, wn_b=12.0, wp_b=8.0, wn_pd=6.0, wn_pd2=6.0, wp_x=0.6, lp_x=0.8,
-                wn_g=1.0, wp_g=1.0, wn_o=1.0, wp_o=2.0, wn_i=0.5, wp_i=1.0)
+                wn_g=1.0, wp_g=1.0, wn_o=3.0, wp_o=4.0, wn_i=0.5, wp_i=3.0)
 
 
 def level_up():
@@ -52,25 +52,25 @@ def level_up():
             nmos("MN7", "QB", "XB", "N2", size["wn_g"], 0.45, note="small, light load on XB"),
             nmos("MN8", "N2", "Q", "VSS", size["wn_g"], 0.45, note="latch feedback")]
 
-    # outputs, each from two inverters one stage apart
-    dev += [nmos("MN9", "Y", "QB", "VSS", size["wn_o"], 0.45, note="output inverter"),
-            pmos("MP9", "Y", "QB", "VDD", size["wp_o"], 0.4, note="half of the Y driver"),
-            nmos("MN10", "YB", "Q", "VSS", size["wn_o"], 0.45, note="output inverter"),
-            pmos("MP10", "YB", "Q", "VDD", size["wp_o"], 0.4, note="half of the YB driver")]
-    dev += [nmos("MN11", "QI", "Q", "VSS", size["wn_i"], 0.45, note="extra stage for the interpolating half"),
-            pmos("MP11", "QI", "Q", "VDD", size["wp_i"], 0.4, note="minimum load on Q"),
-            nmos("MN12", "Y", "QI", "VSS", size["wn_o"], 0.45, note="shares Y with MN9, so Y crosses midway"),
-            pmos("MP12", "Y", "QI", "VDD", size["wp_o"], 0.4, note="equal to MP9"),
-            nmos("MN13", "QBI", "QB", "VSS", size["wn_i"], 0.45, note="twin of MN11"),
-            pmos("MP13", "QBI", "QB", "VDD", size["wp_i"], 0.4, note="minimum load on QB"),
-            nmos("MN14", "YB", "QBI", "VSS", size["wn_o"], 0.45, note="shares YB with MN10"),
-            pmos("MP14", "YB", "QBI", "VDD", size["wp_o"], 0.4, note="equal to MP10")]
-    dev += [wire("Cw1", "X", "2f"), wire("Cw2", "XB", "2f"), wire("Cw3", "AA", "3f")]
+    # outputs, one chain from each latch node, skewed to delay the early edge
+    dev += [nmos("MN9", "QI", "Q", "VSS", size["wn_i"], 0.45, note="weak, delays Y rise after the fast Q rise"),
+            pmos("MP9", "QI", "Q", "VDD", size["wp_i"], 0.4, note="strong, QI follows the late Q fall"),
+            nmos("MN10", "Y", "QI", "VSS", size["wn_o"], 0.45, note="Y driver, strong fall"),
+            pmos("MP10", "Y", "QI", "VDD", size["wp_o"], 0.4, note="Y driver, phase_gen input and wire"),
+            nmos("MN11", "QBI", "QB", "VSS", size["wn_i"], 0.45, note="twin of MN9, equal load on Q and QB"),
+            pmos("MP11", "QBI", "QB", "VDD", size["wp_i"], 0.4, note="twin of MP9"),
+            nmos("MN12", "YB", "QBI", "VSS", size["wn_o"], 0.45, note="twin of MN10"),
+            pmos("MP12", "YB", "QBI", "VDD", size["wp_o"], 0.4, note="twin of MP10")]
+    loads = [("AI", "2f"), ("AA", "3f"), ("X", "2f"), ("XB", "2f"), ("Q", "3f"), ("QB", "3f"), ("N1", "1f"),
+             ("N2", "1f"), ("QI", "2f"), ("QBI", "2f"), ("Y", "10f"), ("YB", "10f")]
+    dev += wires(loads)
     draw("cells/level_up.sch", "level_up.sch   VDDD to VDD level shifter",
-         "Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw3 are wire-load estimates.\n"
+         "Typed out by cells/clock_sch.py, edit that script. " + wire_note(loads) + "\n"
          "A rising pulls X down through MN3 and A falling pulls XB down through MN4, both driven from AA.\n"
-         "The latch takes each output edge from a falling X or XB, never from the slow rise through MP3 or MP4.\n"
-         "Each output is driven by two inverters one stage apart, so rise and fall see the same mean gate count.",
+         "Y follows Q and YB follows QB through two inverters each, and no two drivers share an output.\n"
+         "Q rises right after X falls but falls only after the slow rise of X through MP3, about 0.2 ns later.\n"
+         "The weak MN9 and MN11 and the strong MP9 and MP11 delay the early edge by as much, so Y keeps the\n"
+         "duty of A. YB is balanced less closely (0.2 to 0.3 ns), because QB rises about 0.4 ns early.",
          [("ipin", "A"), ("opin", "Y"), ("opin", "YB"), ("iopin", "VDDD"), ("iopin", "VDD"), ("iopin", "VSS")],
          rows_of(dev, 4))
 
@@ -89,9 +89,14 @@ def level_static():
            pmos("MP4", "Y", "X", "VDD", 2.0, 0.4, note="twice MN4"),
            nmos("MN5", "YB", "XB", "VSS", 1.0, 0.45, note="output inverter"),
            pmos("MP5", "YB", "XB", "VDD", 2.0, 0.4, note="twice MN5")]
+
+    # CALH and CALB run to the chopper_in static switches
+    loads = [("AI", "2f"), ("X", "2f"), ("XB", "2f"), ("Y", "20f"), ("YB", "20f")]
+    dev += wires(loads)
     draw("cells/level_static.sch", "level_static.sch   VDDD to VDD shifter for static bits",
          "Typed out by cells/clock_sch.py, edit that script. A plain cross-coupled shifter for CAL and\n"
-         "CODE, which change only between calibration steps, so its edge timing does not matter.",
+         "CODE, which change only between calibration steps, so its edge timing does not matter.\n"
+         + wire_note(loads),
          [("ipin", "A"), ("opin", "Y"), ("opin", "YB"), ("iopin", "VDDD"), ("iopin", "VDD"), ("iopin", "VSS")],
          rows_of(dev, 4))
 
@@ -106,9 +111,12 @@ def level_down():
            pmos("MP2", "AA", "AB", "VDD", 2.0, 0.4, note="twice MN2"),
            nmos("MN3", "VDDD", "AA", "Y", 2.0, 0.45, note="follower, 2 V of drive left at VDDD"),
            nmos("MN4", "Y", "AB", "VSS", 1.0, 0.45, note="pull-down, matched to MN3")]
+    loads = [("AB", "2f"), ("AA", "2f"), ("Y", "10f")]
+    dev += wires(loads)
     draw("cells/level_down.sch", "level_down.sch   VDD to VDDD level shifter",
          "Typed out by cells/clock_sch.py, edit that script. Both output devices are NMOS with VDD-level\n"
-         "gates, so Y rises and falls at similar speed without a weak PMOS running from VDDD.",
+         "gates, so Y rises and falls at similar speed without a weak PMOS running from VDDD.\n"
+         + wire_note(loads),
          [("ipin", "A"), ("opin", "Y"), ("iopin", "VDD"), ("iopin", "VDDD"), ("iopin", "VSS")], rows_of(dev, 4))
 
 
@@ -187,9 +195,18 @@ def delay_line():
     dev += inverter("O1", "L2", "OB", 1.0, 2.0, note="predriver")
     dev += [nmos("MNO2", "OUT", "OB", "VSS", 2.0, 0.45, note="output driver"),
             pmos("MPO2", "OUT", "OB", "VDD", 4.0, 0.4, ng=2, note="twice the NMOS")]
-    dev += [wire("Cw1", "R", "20f"), wire("Cw2", "NB", "5f"), wire("Cw3", "P", "3f"), wire("Cw4", "T", "3f")]
+
+    # wire loads, R runs across the capacitor bank
+    loads = [("R", "20f"), ("NB", "5f"), ("P", "3f"), ("T", "3f")]
+    loads += [("C%dB" % bit, "3f") for bit in range(5)]
+    loads += [("INB", "2f"), ("INP", "3f")] + [("H%d" % stage, "1f") for stage in range(1, 6)]
+    loads += [("IND", "3f"), ("INDB", "5f"), ("NX1", "1f"), ("NX2", "1f"), ("PX", "1f"), ("PN", "5f"),
+              ("NW", "1f")]
+    loads += [("K%d" % bit, "2f") for bit in range(5)]
+    loads += [("T1", "1f"), ("TB", "3f"), ("L1", "2f"), ("L2", "2f"), ("L3", "1f"), ("OB", "2f"), ("OUT", "10f")]
+    dev += wires(loads)
     draw("cells/delay_line.sch", "delay_line.sch   5-bit current-starved clock delay",
-         "Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.\n"
+         "Typed out by cells/clock_sch.py, edit that script. " + wire_note(loads) + "\n"
          "Every input edge resets the ramp R through a short pulse, the starved sink then discharges R,\n"
          "and the latch passes the new input level when R crosses mid-supply. Both edges use the same ramp,\n"
          "sink and detector, so mismatch cannot part the rise and fall delays.\n"
@@ -249,9 +266,14 @@ def phase_gen():
             nmos("MN6", "NP", "CAL", "VSS", 1.0, 0.45, note="small, CAL is static"),
             nmos("MN7", "PIL", "PN", "VSS", 1.0, 0.45, note="100 fF pilot capacitor"),
             pmos("MP7", "PIL", "PN", "VDD", 2.0, 0.4, note="twice MN7")]
-    dev += [wire("Cw1", "KP", "2f"), wire("Cw2", "KN", "2f"), wire("Cw3", "JP", "2f"), wire("Cw4", "JN", "2f")]
+
+    # wire loads, M and MB reach the chopper_in switch array
+    loads = [("KP", "2f"), ("KN", "2f"), ("JP", "2f"), ("JN", "2f"), ("K1", "5f"), ("J1", "5f"),
+             ("M", "30f"), ("MB", "30f"), ("D", "20f"), ("DB", "20f"), ("DLIN", "10f"), ("LAT", "10f"),
+             ("AZ", "10f"), ("AZB", "10f"), ("PN", "1f"), ("NP", "1f"), ("PIL", "10f")]
+    dev += wires(loads)
     draw("cells/phase_gen.sch", "phase_gen.sch   chopper, comparator and auto-zero phases",
-         "Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.\n"
+         "Typed out by cells/clock_sch.py, edit that script. " + wire_note(loads) + "\n"
          "Each pair gets its true phase through an inverter and its complement through an always-on gate, so\n"
          "both drivers switch together, and a weak cross-coupled pair aligns the crossings.",
          [("ipin", "CK"), ("ipin", "DL"), ("ipin", "CAL"), ("opin", "M"), ("opin", "MB"), ("opin", "D"),

@@ -5,7 +5,7 @@
 """Each cell is a list of rows of devices. Run from the project root; it
 rewrites cells/averager.sch, cells/preamp.sch and cells/strongarm.sch."""
 
-from sheet import draw, mim, nmos, pmos, resistor, wire
+from sheet import draw, mim, nmos, pmos, resistor, wire_note, wires
 
 
 def gate(name, a, b, on, off, note):
@@ -18,6 +18,7 @@ def gate(name, a, b, on, off, note):
 # averager: two rhigh and cap_cmim poles per side
 # ---------------------------------------------------------------------------
 def averager():
+    loads = [("MP", "2f"), ("MN", "2f"), ("OUTP", "3f"), ("OUTN", "3f")]
     rows = []
     for side, (entry, middle, out, first) in enumerate([("INP", "MP", "OUTP", 1), ("INN", "MN", "OUTN", 4)]):
         rows.append([
@@ -27,9 +28,11 @@ def averager():
             resistor("R%d" % (2 + 2 * side), middle, out, 127.58, "3.8 MOhm, second pole, light load on first",
                      bends=19),
             mim("C%d" % (first + 2), out, "VSS", 73.0, "8 pF, second pole, kT/C 23 uV")])
+    rows.append(wires(loads))
     draw("cells/averager.sch", "averager.sch   two-pole rhigh and cap_cmim averager",
          "Typed out by cells/comparator_sch.py, edit that script. Sections of 0.95 MOhm with 32 pF\n"
-         "and 3.8 MOhm with 8 pF, natural frequency 5 kHz. It ends on the preamplifier's gates.",
+         "and 3.8 MOhm with 8 pF, natural frequency 5 kHz. It ends on the preamplifier's gates.\n"
+         + wire_note(loads) + " Every net holds pF of cap_cmim, so they stay small.",
          [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("iopin", "VSS")], rows)
 
 
@@ -38,6 +41,8 @@ def averager():
 # ---------------------------------------------------------------------------
 def preamp():
     load = "165 kOhm rppd, stage gain 23, 10% spread"
+    loads = [("GP", "3f"), ("GN", "3f"), ("B1P", "3f"), ("B1N", "3f"), ("A1P", "5f"), ("A1N", "5f"),
+             ("T1", "3f"), ("T2", "3f"), ("A2P", "2f"), ("A2N", "2f"), ("OUTP", "5f"), ("OUTN", "5f")]
     rows = [
         gate("1", "INP", "GP", "AZB", "AZ", "minimum, charge pumped into averager")
         + gate("2", "INN", "GN", "AZB", "AZ", "minimum, charge pumped into averager")
@@ -64,11 +69,10 @@ def preamp():
          mim("C6", "A2N", "VSS", 25.8, "1 pF, holds OUTN against strongarm kickback")]
         + gate("14", "OUTP", "VREF", "AZ", "AZB", "reset to strongarm input common mode")
         + gate("15", "OUTN", "VREF", "AZ", "AZB", "reset to strongarm input common mode"),
-        [wire("Cw1", "GP", "3f"), wire("Cw2", "GN", "3f"), wire("Cw3", "B1P", "3f"), wire("Cw4", "B1N", "3f"),
-         wire("Cw5", "A1P", "5f"), wire("Cw6", "A1N", "5f")],
+        wires(loads),
     ]
     draw("cells/preamp.sch", "preamp.sch   auto-zeroed preamplifier, output offset storage",
-         "Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw6 are estimated wire loads.",
+         "Typed out by cells/comparator_sch.py, edit that script. " + wire_note(loads),
          [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "AZ"), ("ipin", "AZB"),
           ("ipin", "VREF"), ("ipin", "IBN"), ("iopin", "VDD"), ("iopin", "VSS")], rows)
 
@@ -77,6 +81,8 @@ def preamp():
 # strongarm: latch, then NOR set-reset latch
 # ---------------------------------------------------------------------------
 def strongarm():
+    loads = [("XP", "3f"), ("XN", "3f"), ("DP", "2f"), ("DN", "2f"), ("TAIL", "2f"), ("SP", "2f"), ("SN", "2f"),
+             ("S1", "1f"), ("S2", "1f"), ("Q", "5f"), ("QB", "5f")]
     rows = [
         [nmos("M1", "DP", "INP", "TAIL", 8, 1, "offset 3.5 mV sigma, divided by preamp gain"),
          nmos("M2", "DN", "INN", "TAIL", 8, 1, "offset 3.5 mV sigma, divided by preamp gain"),
@@ -101,10 +107,10 @@ def strongarm():
          pmos("M21", "QB", "Q", "S2", 1, 0.5, "NOR"),
          nmos("M22", "QB", "SP", "VSS", 1, 0.5, "NOR"),
          nmos("M23", "QB", "Q", "VSS", 1, 0.5, "NOR")],
-        [wire("Cw1", "XP", "3f"), wire("Cw2", "XN", "3f"), wire("Cw3", "DP", "2f"), wire("Cw4", "DN", "2f")],
+        wires(loads),
     ]
     draw("cells/strongarm.sch", "strongarm.sch   StrongARM latch with set-reset latch",
-         "Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw4 are estimated wire loads.",
+         "Typed out by cells/comparator_sch.py, edit that script. " + wire_note(loads),
          [("ipin", "INP"), ("ipin", "INN"), ("ipin", "CLK"), ("opin", "Q"), ("opin", "QB"), ("iopin", "VDD"),
           ("iopin", "VSS")], rows)
 

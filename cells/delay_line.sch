@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {delay_line.sch   5-bit current-starved clock delay} 0 -560 0 0 0.4 0.4 {}
-T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.
+T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw35 are wire-load estimates.
 Every input edge resets the ramp R through a short pulse, the starved sink then discharges R,
 and the latch passes the new input level when R crosses mid-supply. Both edges use the same ramp,
 sink and detector, so mismatch cannot part the rise and fall delays.
@@ -660,3 +660,96 @@ C {lab_pin.sym} 0 2830 0 0 {name=l320 lab=VSS}
 C {capa.sym} 400 2800 0 0 {name=Cw4 value=3f m=1}
 C {lab_pin.sym} 400 2770 0 0 {name=l321 lab=T}
 C {lab_pin.sym} 400 2830 0 0 {name=l322 lab=VSS}
+C {capa.sym} 800 2800 0 0 {name=Cw5 value=3f m=1}
+C {lab_pin.sym} 800 2770 0 0 {name=l323 lab=C0B}
+C {lab_pin.sym} 800 2830 0 0 {name=l324 lab=VSS}
+C {capa.sym} 1200 2800 0 0 {name=Cw6 value=3f m=1}
+C {lab_pin.sym} 1200 2770 0 0 {name=l325 lab=C1B}
+C {lab_pin.sym} 1200 2830 0 0 {name=l326 lab=VSS}
+C {capa.sym} 1600 2800 0 0 {name=Cw7 value=3f m=1}
+C {lab_pin.sym} 1600 2770 0 0 {name=l327 lab=C2B}
+C {lab_pin.sym} 1600 2830 0 0 {name=l328 lab=VSS}
+C {capa.sym} 2000 2800 0 0 {name=Cw8 value=3f m=1}
+C {lab_pin.sym} 2000 2770 0 0 {name=l329 lab=C3B}
+C {lab_pin.sym} 2000 2830 0 0 {name=l330 lab=VSS}
+C {capa.sym} 0 3000 0 0 {name=Cw9 value=3f m=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l331 lab=C4B}
+C {lab_pin.sym} 0 3030 0 0 {name=l332 lab=VSS}
+C {capa.sym} 400 3000 0 0 {name=Cw10 value=2f m=1}
+C {lab_pin.sym} 400 2970 0 0 {name=l333 lab=INB}
+C {lab_pin.sym} 400 3030 0 0 {name=l334 lab=VSS}
+C {capa.sym} 800 3000 0 0 {name=Cw11 value=3f m=1}
+C {lab_pin.sym} 800 2970 0 0 {name=l335 lab=INP}
+C {lab_pin.sym} 800 3030 0 0 {name=l336 lab=VSS}
+C {capa.sym} 1200 3000 0 0 {name=Cw12 value=1f m=1}
+C {lab_pin.sym} 1200 2970 0 0 {name=l337 lab=H1}
+C {lab_pin.sym} 1200 3030 0 0 {name=l338 lab=VSS}
+C {capa.sym} 1600 3000 0 0 {name=Cw13 value=1f m=1}
+C {lab_pin.sym} 1600 2970 0 0 {name=l339 lab=H2}
+C {lab_pin.sym} 1600 3030 0 0 {name=l340 lab=VSS}
+C {capa.sym} 2000 3000 0 0 {name=Cw14 value=1f m=1}
+C {lab_pin.sym} 2000 2970 0 0 {name=l341 lab=H3}
+C {lab_pin.sym} 2000 3030 0 0 {name=l342 lab=VSS}
+C {capa.sym} 0 3200 0 0 {name=Cw15 value=1f m=1}
+C {lab_pin.sym} 0 3170 0 0 {name=l343 lab=H4}
+C {lab_pin.sym} 0 3230 0 0 {name=l344 lab=VSS}
+C {capa.sym} 400 3200 0 0 {name=Cw16 value=1f m=1}
+C {lab_pin.sym} 400 3170 0 0 {name=l345 lab=H5}
+C {lab_pin.sym} 400 3230 0 0 {name=l346 lab=VSS}
+C {capa.sym} 800 3200 0 0 {name=Cw17 value=3f m=1}
+C {lab_pin.sym} 800 3170 0 0 {name=l347 lab=IND}
+C {lab_pin.sym} 800 3230 0 0 {name=l348 lab=VSS}
+C {capa.sym} 1200 3200 0 0 {name=Cw18 value=5f m=1}
+C {lab_pin.sym} 1200 3170 0 0 {name=l349 lab=INDB}
+C {lab_pin.sym} 1200 3230 0 0 {name=l350 lab=VSS}
+C {capa.sym} 1600 3200 0 0 {name=Cw19 value=1f m=1}
+C {lab_pin.sym} 1600 3170 0 0 {name=l351 lab=NX1}
+C {lab_pin.sym} 1600 3230 0 0 {name=l352 lab=VSS}
+C {capa.sym} 2000 3200 0 0 {name=Cw20 value=1f m=1}
+C {lab_pin.sym} 2000 3170 0 0 {name=l353 lab=NX2}
+C {lab_pin.sym} 2000 3230 0 0 {name=l354 lab=VSS}
+C {capa.sym} 0 3400 0 0 {name=Cw21 value=1f m=1}
+C {lab_pin.sym} 0 3370 0 0 {name=l355 lab=PX}
+C {lab_pin.sym} 0 3430 0 0 {name=l356 lab=VSS}
+C {capa.sym} 400 3400 0 0 {name=Cw22 value=5f m=1}
+C {lab_pin.sym} 400 3370 0 0 {name=l357 lab=PN}
+C {lab_pin.sym} 400 3430 0 0 {name=l358 lab=VSS}
+C {capa.sym} 800 3400 0 0 {name=Cw23 value=1f m=1}
+C {lab_pin.sym} 800 3370 0 0 {name=l359 lab=NW}
+C {lab_pin.sym} 800 3430 0 0 {name=l360 lab=VSS}
+C {capa.sym} 1200 3400 0 0 {name=Cw24 value=2f m=1}
+C {lab_pin.sym} 1200 3370 0 0 {name=l361 lab=K0}
+C {lab_pin.sym} 1200 3430 0 0 {name=l362 lab=VSS}
+C {capa.sym} 1600 3400 0 0 {name=Cw25 value=2f m=1}
+C {lab_pin.sym} 1600 3370 0 0 {name=l363 lab=K1}
+C {lab_pin.sym} 1600 3430 0 0 {name=l364 lab=VSS}
+C {capa.sym} 2000 3400 0 0 {name=Cw26 value=2f m=1}
+C {lab_pin.sym} 2000 3370 0 0 {name=l365 lab=K2}
+C {lab_pin.sym} 2000 3430 0 0 {name=l366 lab=VSS}
+C {capa.sym} 0 3600 0 0 {name=Cw27 value=2f m=1}
+C {lab_pin.sym} 0 3570 0 0 {name=l367 lab=K3}
+C {lab_pin.sym} 0 3630 0 0 {name=l368 lab=VSS}
+C {capa.sym} 400 3600 0 0 {name=Cw28 value=2f m=1}
+C {lab_pin.sym} 400 3570 0 0 {name=l369 lab=K4}
+C {lab_pin.sym} 400 3630 0 0 {name=l370 lab=VSS}
+C {capa.sym} 800 3600 0 0 {name=Cw29 value=1f m=1}
+C {lab_pin.sym} 800 3570 0 0 {name=l371 lab=T1}
+C {lab_pin.sym} 800 3630 0 0 {name=l372 lab=VSS}
+C {capa.sym} 1200 3600 0 0 {name=Cw30 value=3f m=1}
+C {lab_pin.sym} 1200 3570 0 0 {name=l373 lab=TB}
+C {lab_pin.sym} 1200 3630 0 0 {name=l374 lab=VSS}
+C {capa.sym} 1600 3600 0 0 {name=Cw31 value=2f m=1}
+C {lab_pin.sym} 1600 3570 0 0 {name=l375 lab=L1}
+C {lab_pin.sym} 1600 3630 0 0 {name=l376 lab=VSS}
+C {capa.sym} 2000 3600 0 0 {name=Cw32 value=2f m=1}
+C {lab_pin.sym} 2000 3570 0 0 {name=l377 lab=L2}
+C {lab_pin.sym} 2000 3630 0 0 {name=l378 lab=VSS}
+C {capa.sym} 0 3800 0 0 {name=Cw33 value=1f m=1}
+C {lab_pin.sym} 0 3770 0 0 {name=l379 lab=L3}
+C {lab_pin.sym} 0 3830 0 0 {name=l380 lab=VSS}
+C {capa.sym} 400 3800 0 0 {name=Cw34 value=2f m=1}
+C {lab_pin.sym} 400 3770 0 0 {name=l381 lab=OB}
+C {lab_pin.sym} 400 3830 0 0 {name=l382 lab=VSS}
+C {capa.sym} 800 3800 0 0 {name=Cw35 value=10f m=1}
+C {lab_pin.sym} 800 3770 0 0 {name=l383 lab=OUT}
+C {lab_pin.sym} 800 3830 0 0 {name=l384 lab=VSS}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {level_down.sch   VDD to VDDD level shifter} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/clock_sch.py, edit that script. Both output devices are NMOS with VDD-level
-gates, so Y rises and falls at similar speed without a weak PMOS running from VDDD.} 0 -520 0 0 0.25 0.25 {}
+gates, so Y rises and falls at similar speed without a weak PMOS running from VDDD.
+Cw1 to Cw3 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=A}
 C {opin.sym} 200 -380 0 0 {name=p2 lab=Y}
 C {iopin.sym} 400 -380 0 0 {name=p3 lab=VDD}
@@ -60,3 +61,12 @@ C {lab_pin.sym} 380 200 0 0 {name=l22 lab=AB}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
 T {pull-down, matched to MN3} 450 190 0 0 0.2 0.2 {}
+C {capa.sym} 800 200 0 0 {name=Cw1 value=2f m=1}
+C {lab_pin.sym} 800 170 0 0 {name=l25 lab=AB}
+C {lab_pin.sym} 800 230 0 0 {name=l26 lab=VSS}
+C {capa.sym} 1200 200 0 0 {name=Cw2 value=2f m=1}
+C {lab_pin.sym} 1200 170 0 0 {name=l27 lab=AA}
+C {lab_pin.sym} 1200 230 0 0 {name=l28 lab=VSS}
+C {capa.sym} 0 400 0 0 {name=Cw3 value=10f m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l29 lab=Y}
+C {lab_pin.sym} 0 430 0 0 {name=l30 lab=VSS}

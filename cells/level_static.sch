@@ -6,7 +6,8 @@ S {}
 E {}
 T {level_static.sch   VDDD to VDD shifter for static bits} 0 -560 0 0 0.4 0.4 {}
 T {Typed out by cells/clock_sch.py, edit that script. A plain cross-coupled shifter for CAL and
-CODE, which change only between calibration steps, so its edge timing does not matter.} 0 -520 0 0 0.25 0.25 {}
+CODE, which change only between calibration steps, so its edge timing does not matter.
+Cw1 to Cw5 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=A}
 C {opin.sym} 200 -380 0 0 {name=p2 lab=Y}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=YB}
@@ -93,3 +94,18 @@ C {lab_pin.sym} 380 400 0 0 {name=l38 lab=XB}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=YB}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=VDD}
 T {twice MN5} 450 390 0 0 0.2 0.2 {}
+C {capa.sym} 800 400 0 0 {name=Cw1 value=2f m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l41 lab=AI}
+C {lab_pin.sym} 800 430 0 0 {name=l42 lab=VSS}
+C {capa.sym} 1200 400 0 0 {name=Cw2 value=2f m=1}
+C {lab_pin.sym} 1200 370 0 0 {name=l43 lab=X}
+C {lab_pin.sym} 1200 430 0 0 {name=l44 lab=VSS}
+C {capa.sym} 0 600 0 0 {name=Cw3 value=2f m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l45 lab=XB}
+C {lab_pin.sym} 0 630 0 0 {name=l46 lab=VSS}
+C {capa.sym} 400 600 0 0 {name=Cw4 value=20f m=1}
+C {lab_pin.sym} 400 570 0 0 {name=l47 lab=Y}
+C {lab_pin.sym} 400 630 0 0 {name=l48 lab=VSS}
+C {capa.sym} 800 600 0 0 {name=Cw5 value=20f m=1}
+C {lab_pin.sym} 800 570 0 0 {name=l49 lab=YB}
+C {lab_pin.sym} 800 630 0 0 {name=l50 lab=VSS}

@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {level_up.sch   VDDD to VDD level shifter} 0 -560 0 0 0.4 0.4 {}
-T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw3 are wire-load estimates.
+T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw12 are wire-load estimates.
 A rising pulls X down through MN3 and A falling pulls XB down through MN4, both driven from AA.
-The latch takes each output edge from a falling X or XB, never from the slow rise through MP3 or MP4.
-Each output is driven by two inverters one stage apart, so rise and fall see the same mean gate count.} 0 -520 0 0 0.25 0.25 {}
+Y follows Q and YB follows QB through two inverters each, and no two drivers share an output.
+Q rises right after X falls but falls only after the slow rise of X through MP3, about 0.2 ns later.
+The weak MN9 and MN11 and the strong MP9 and MP11 delay the early edge by as much, so Y keeps the
+duty of A. YB is balanced less closely (0.2 to 0.3 ns), because QB rises about 0.4 ns early.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=A}
 C {opin.sym} 200 -380 0 0 {name=p2 lab=Y}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=YB}
@@ -143,108 +145,103 @@ C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=Q}
 C {lab_pin.sym} 1220 630 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=VSS}
 T {latch feedback} 1250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MN9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 20 770 0 1 {name=l65 lab=Y}
-C {lab_pin.sym} -20 800 0 0 {name=l66 lab=QB}
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {lab_pin.sym} 20 770 0 1 {name=l65 lab=QI}
+C {lab_pin.sym} -20 800 0 0 {name=l66 lab=Q}
 C {lab_pin.sym} 20 830 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
-T {output inverter} 50 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MP9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {weak, delays Y rise after the fast Q rise} 50 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MP9 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 420 770 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 380 800 0 0 {name=l70 lab=QB}
-C {lab_pin.sym} 420 830 0 1 {name=l71 lab=Y}
+C {lab_pin.sym} 380 800 0 0 {name=l70 lab=Q}
+C {lab_pin.sym} 420 830 0 1 {name=l71 lab=QI}
 C {lab_pin.sym} 420 800 0 1 {name=l72 lab=VDD}
-T {half of the Y driver} 450 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {strong, QI follows the late Q fall} 450 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MN10 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 820 770 0 1 {name=l73 lab=YB}
-C {lab_pin.sym} 780 800 0 0 {name=l74 lab=Q}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
+C {lab_pin.sym} 820 770 0 1 {name=l73 lab=Y}
+C {lab_pin.sym} 780 800 0 0 {name=l74 lab=QI}
 C {lab_pin.sym} 820 830 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 800 0 1 {name=l76 lab=VSS}
-T {output inverter} 850 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {Y driver, strong fall} 850 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP10 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 C {lab_pin.sym} 1220 770 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 1180 800 0 0 {name=l78 lab=Q}
-C {lab_pin.sym} 1220 830 0 1 {name=l79 lab=YB}
+C {lab_pin.sym} 1180 800 0 0 {name=l78 lab=QI}
+C {lab_pin.sym} 1220 830 0 1 {name=l79 lab=Y}
 C {lab_pin.sym} 1220 800 0 1 {name=l80 lab=VDD}
-T {half of the YB driver} 1250 790 0 0 0.2 0.2 {}
+T {Y driver, phase_gen input and wire} 1250 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 970 0 1 {name=l81 lab=QI}
-C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=Q}
+C {lab_pin.sym} 20 970 0 1 {name=l81 lab=QBI}
+C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=QB}
 C {lab_pin.sym} 20 1030 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l84 lab=VSS}
-T {extra stage for the interpolating half} 50 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MP11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {twin of MN9, equal load on Q and QB} 50 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MP11 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 420 970 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 380 1000 0 0 {name=l86 lab=Q}
-C {lab_pin.sym} 420 1030 0 1 {name=l87 lab=QI}
+C {lab_pin.sym} 380 1000 0 0 {name=l86 lab=QB}
+C {lab_pin.sym} 420 1030 0 1 {name=l87 lab=QBI}
 C {lab_pin.sym} 420 1000 0 1 {name=l88 lab=VDD}
-T {minimum load on Q} 450 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MN12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {twin of MP9} 450 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MN12 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 820 970 0 1 {name=l89 lab=Y}
-C {lab_pin.sym} 780 1000 0 0 {name=l90 lab=QI}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
+C {lab_pin.sym} 820 970 0 1 {name=l89 lab=YB}
+C {lab_pin.sym} 780 1000 0 0 {name=l90 lab=QBI}
 C {lab_pin.sym} 820 1030 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 820 1000 0 1 {name=l92 lab=VSS}
-T {shares Y with MN9, so Y crosses midway} 850 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP12 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {twin of MN10} 850 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP12 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 C {lab_pin.sym} 1220 970 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 1180 1000 0 0 {name=l94 lab=QI}
-C {lab_pin.sym} 1220 1030 0 1 {name=l95 lab=Y}
+C {lab_pin.sym} 1180 1000 0 0 {name=l94 lab=QBI}
+C {lab_pin.sym} 1220 1030 0 1 {name=l95 lab=YB}
 C {lab_pin.sym} 1220 1000 0 1 {name=l96 lab=VDD}
-T {equal to MP9} 1250 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 1170 0 1 {name=l97 lab=QBI}
-C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=QB}
-C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=VSS}
-T {twin of MN11} 50 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MP13 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 420 1170 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 380 1200 0 0 {name=l102 lab=QB}
-C {lab_pin.sym} 420 1230 0 1 {name=l103 lab=QBI}
-C {lab_pin.sym} 420 1200 0 1 {name=l104 lab=VDD}
-T {minimum load on QB} 450 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 820 1170 0 1 {name=l105 lab=YB}
-C {lab_pin.sym} 780 1200 0 0 {name=l106 lab=QBI}
-C {lab_pin.sym} 820 1230 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 820 1200 0 1 {name=l108 lab=VSS}
-T {shares YB with MN10} 850 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP14 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 1220 1170 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=QBI}
-C {lab_pin.sym} 1220 1230 0 1 {name=l111 lab=YB}
-C {lab_pin.sym} 1220 1200 0 1 {name=l112 lab=VDD}
-T {equal to MP10} 1250 1190 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=Cw1 value=2f m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l113 lab=X}
-C {lab_pin.sym} 0 1430 0 0 {name=l114 lab=VSS}
-C {capa.sym} 400 1400 0 0 {name=Cw2 value=2f m=1}
-C {lab_pin.sym} 400 1370 0 0 {name=l115 lab=XB}
-C {lab_pin.sym} 400 1430 0 0 {name=l116 lab=VSS}
-C {capa.sym} 800 1400 0 0 {name=Cw3 value=3f m=1}
-C {lab_pin.sym} 800 1370 0 0 {name=l117 lab=AA}
-C {lab_pin.sym} 800 1430 0 0 {name=l118 lab=VSS}
+T {twin of MP10} 1250 990 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=Cw1 value=2f m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l97 lab=AI}
+C {lab_pin.sym} 0 1230 0 0 {name=l98 lab=VSS}
+C {capa.sym} 400 1200 0 0 {name=Cw2 value=3f m=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l99 lab=AA}
+C {lab_pin.sym} 400 1230 0 0 {name=l100 lab=VSS}
+C {capa.sym} 800 1200 0 0 {name=Cw3 value=2f m=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l101 lab=X}
+C {lab_pin.sym} 800 1230 0 0 {name=l102 lab=VSS}
+C {capa.sym} 1200 1200 0 0 {name=Cw4 value=2f m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l103 lab=XB}
+C {lab_pin.sym} 1200 1230 0 0 {name=l104 lab=VSS}
+C {capa.sym} 0 1400 0 0 {name=Cw5 value=3f m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l105 lab=Q}
+C {lab_pin.sym} 0 1430 0 0 {name=l106 lab=VSS}
+C {capa.sym} 400 1400 0 0 {name=Cw6 value=3f m=1}
+C {lab_pin.sym} 400 1370 0 0 {name=l107 lab=QB}
+C {lab_pin.sym} 400 1430 0 0 {name=l108 lab=VSS}
+C {capa.sym} 800 1400 0 0 {name=Cw7 value=1f m=1}
+C {lab_pin.sym} 800 1370 0 0 {name=l109 lab=N1}
+C {lab_pin.sym} 800 1430 0 0 {name=l110 lab=VSS}
+C {capa.sym} 1200 1400 0 0 {name=Cw8 value=1f m=1}
+C {lab_pin.sym} 1200 1370 0 0 {name=l111 lab=N2}
+C {lab_pin.sym} 1200 1430 0 0 {name=l112 lab=VSS}
+C {capa.sym} 0 1600 0 0 {name=Cw9 value=2f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l113 lab=QI}
+C {lab_pin.sym} 0 1630 0 0 {name=l114 lab=VSS}
+C {capa.sym} 400 1600 0 0 {name=Cw10 value=2f m=1}
+C {lab_pin.sym} 400 1570 0 0 {name=l115 lab=QBI}
+C {lab_pin.sym} 400 1630 0 0 {name=l116 lab=VSS}
+C {capa.sym} 800 1600 0 0 {name=Cw11 value=10f m=1}
+C {lab_pin.sym} 800 1570 0 0 {name=l117 lab=Y}
+C {lab_pin.sym} 800 1630 0 0 {name=l118 lab=VSS}
+C {capa.sym} 1200 1600 0 0 {name=Cw12 value=10f m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l119 lab=YB}
+C {lab_pin.sym} 1200 1630 0 0 {name=l120 lab=VSS}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {outlpf.sch   output low-pass, rppd and cap_cmim} 0 -300 0 0 0.4 0.4 {}
 T {88 kOhm into 8 pF here and the 10 pF external load puts the pole near 100 kHz.
-With the 12 kOhm shaper the series R stays at 100 kOhm per side.} 0 -260 0 0 0.25 0.25 {}
+With the 12 kOhm shaper the series R stays at 100 kOhm per side.
+Cw1 and Cw2 are wire-load estimates, small beside C1 and C2.} 0 -260 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -170 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -140 0 0 {name=p2 lab=INN}
 C {opin.sym} 200 -170 0 0 {name=p3 lab=OUTP}
@@ -28,3 +29,9 @@ C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=C2 model=cap_cmim w=73e-6 l=73e-6 m
 C {lab_pin.sym} 400 120 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 400 180 0 0 {name=l8 lab=VSS}
 T {as C1} 430 140 0 0 0.2 0.2 {}
+C {capa.sym} 600 150 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 600 120 0 0 {name=l9 lab=OUTP}
+C {lab_pin.sym} 600 180 0 0 {name=l10 lab=VSS}
+C {capa.sym} 750 150 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 750 120 0 0 {name=l11 lab=OUTN}
+C {lab_pin.sym} 750 180 0 0 {name=l12 lab=VSS}

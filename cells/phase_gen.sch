@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {phase_gen.sch   chopper, comparator and auto-zero phases} 0 -560 0 0 0.4 0.4 {}
-T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.
+T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw17 are wire-load estimates.
 Each pair gets its true phase through an inverter and its complement through an always-on gate, so
 both drivers switch together, and a weak cross-coupled pair aligns the crossings.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=CK}
@@ -370,3 +370,42 @@ C {lab_pin.sym} 800 1430 0 0 {name=l174 lab=VSS}
 C {capa.sym} 1200 1400 0 0 {name=Cw4 value=2f m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l175 lab=JN}
 C {lab_pin.sym} 1200 1430 0 0 {name=l176 lab=VSS}
+C {capa.sym} 1600 1400 0 0 {name=Cw5 value=5f m=1}
+C {lab_pin.sym} 1600 1370 0 0 {name=l177 lab=K1}
+C {lab_pin.sym} 1600 1430 0 0 {name=l178 lab=VSS}
+C {capa.sym} 2000 1400 0 0 {name=Cw6 value=5f m=1}
+C {lab_pin.sym} 2000 1370 0 0 {name=l179 lab=J1}
+C {lab_pin.sym} 2000 1430 0 0 {name=l180 lab=VSS}
+C {capa.sym} 0 1600 0 0 {name=Cw7 value=30f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l181 lab=M}
+C {lab_pin.sym} 0 1630 0 0 {name=l182 lab=VSS}
+C {capa.sym} 400 1600 0 0 {name=Cw8 value=30f m=1}
+C {lab_pin.sym} 400 1570 0 0 {name=l183 lab=MB}
+C {lab_pin.sym} 400 1630 0 0 {name=l184 lab=VSS}
+C {capa.sym} 800 1600 0 0 {name=Cw9 value=20f m=1}
+C {lab_pin.sym} 800 1570 0 0 {name=l185 lab=D}
+C {lab_pin.sym} 800 1630 0 0 {name=l186 lab=VSS}
+C {capa.sym} 1200 1600 0 0 {name=Cw10 value=20f m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l187 lab=DB}
+C {lab_pin.sym} 1200 1630 0 0 {name=l188 lab=VSS}
+C {capa.sym} 1600 1600 0 0 {name=Cw11 value=10f m=1}
+C {lab_pin.sym} 1600 1570 0 0 {name=l189 lab=DLIN}
+C {lab_pin.sym} 1600 1630 0 0 {name=l190 lab=VSS}
+C {capa.sym} 2000 1600 0 0 {name=Cw12 value=10f m=1}
+C {lab_pin.sym} 2000 1570 0 0 {name=l191 lab=LAT}
+C {lab_pin.sym} 2000 1630 0 0 {name=l192 lab=VSS}
+C {capa.sym} 0 1800 0 0 {name=Cw13 value=10f m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l193 lab=AZ}
+C {lab_pin.sym} 0 1830 0 0 {name=l194 lab=VSS}
+C {capa.sym} 400 1800 0 0 {name=Cw14 value=10f m=1}
+C {lab_pin.sym} 400 1770 0 0 {name=l195 lab=AZB}
+C {lab_pin.sym} 400 1830 0 0 {name=l196 lab=VSS}
+C {capa.sym} 800 1800 0 0 {name=Cw15 value=1f m=1}
+C {lab_pin.sym} 800 1770 0 0 {name=l197 lab=PN}
+C {lab_pin.sym} 800 1830 0 0 {name=l198 lab=VSS}
+C {capa.sym} 1200 1800 0 0 {name=Cw16 value=1f m=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=l199 lab=NP}
+C {lab_pin.sym} 1200 1830 0 0 {name=l200 lab=VSS}
+C {capa.sym} 1600 1800 0 0 {name=Cw17 value=10f m=1}
+C {lab_pin.sym} 1600 1770 0 0 {name=l201 lab=PIL}
+C {lab_pin.sym} 1600 1830 0 0 {name=l202 lab=VSS}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {preamp.sch   auto-zeroed preamplifier, output offset storage} 0 -560 0 0 0.4 0.4 {}
-T {Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw6 are estimated wire loads.} 0 -520 0 0 0.25 0.25 {}
+T {Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw12 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=INP}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} 400 -380 0 0 {name=p3 lab=OUTP}
@@ -258,3 +258,21 @@ C {lab_pin.sym} 1600 1030 0 0 {name=l122 lab=VSS}
 C {capa.sym} 2000 1000 0 0 {name=Cw6 value=5f m=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l123 lab=A1N}
 C {lab_pin.sym} 2000 1030 0 0 {name=l124 lab=VSS}
+C {capa.sym} 2400 1000 0 0 {name=Cw7 value=3f m=1}
+C {lab_pin.sym} 2400 970 0 0 {name=l125 lab=T1}
+C {lab_pin.sym} 2400 1030 0 0 {name=l126 lab=VSS}
+C {capa.sym} 2800 1000 0 0 {name=Cw8 value=3f m=1}
+C {lab_pin.sym} 2800 970 0 0 {name=l127 lab=T2}
+C {lab_pin.sym} 2800 1030 0 0 {name=l128 lab=VSS}
+C {capa.sym} 3200 1000 0 0 {name=Cw9 value=2f m=1}
+C {lab_pin.sym} 3200 970 0 0 {name=l129 lab=A2P}
+C {lab_pin.sym} 3200 1030 0 0 {name=l130 lab=VSS}
+C {capa.sym} 3600 1000 0 0 {name=Cw10 value=2f m=1}
+C {lab_pin.sym} 3600 970 0 0 {name=l131 lab=A2N}
+C {lab_pin.sym} 3600 1030 0 0 {name=l132 lab=VSS}
+C {capa.sym} 4000 1000 0 0 {name=Cw11 value=5f m=1}
+C {lab_pin.sym} 4000 970 0 0 {name=l133 lab=OUTP}
+C {lab_pin.sym} 4000 1030 0 0 {name=l134 lab=VSS}
+C {capa.sym} 4400 1000 0 0 {name=Cw12 value=5f m=1}
+C {lab_pin.sym} 4400 970 0 0 {name=l135 lab=OUTN}
+C {lab_pin.sym} 4400 1030 0 0 {name=l136 lab=VSS}

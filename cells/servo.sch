@@ -9,7 +9,7 @@ T {The top source feeds the bridge with 100 uA. The error amplifier compares the
 mean of INP and INN with VREF on split gates, so it loads no bridge node, and
 drives the bottom sink through a follower, which keeps
 the amplifier output above its own tail at every corner. Cm splits the poles of the amplifier and the bridge node.
-Cw* are estimated wire loads.} 0 -380 0 0 0.25 0.25 {}
+Cw1 to Cw9 are wire-load estimates, BRT and BRB include the route to the bridge pads.} 0 -380 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -260 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -230 0 0 {name=p2 lab=INN}
 C {opin.sym} 200 -260 0 0 {name=p3 lab=BRT}
@@ -154,3 +154,18 @@ C {sg13g2_pr/rppd.sym} 1700 750 0 0 {name=R3 w=1e-6 l=38.7e-6 model=rppd body=VS
 C {lab_pin.sym} 1700 720 0 0 {name=l69 lab=XO}
 C {lab_pin.sym} 1700 780 0 0 {name=l70 lab=XZ}
 T {10 kOhm nulling resistor, its zero near 3 MHz offsets the bridge pole} 1730 740 0 0 0.2 0.2 {}
+C {capa.sym} 300 800 0 0 {name=Cw5 value=5f m=1}
+C {lab_pin.sym} 300 770 0 0 {name=l71 lab=PTOP}
+C {lab_pin.sym} 300 830 0 0 {name=l72 lab=VSS}
+C {capa.sym} 450 800 0 0 {name=Cw6 value=30f m=1}
+C {lab_pin.sym} 450 770 0 0 {name=l73 lab=BRT}
+C {lab_pin.sym} 450 830 0 0 {name=l74 lab=VSS}
+C {capa.sym} 600 800 0 0 {name=Cw7 value=30f m=1}
+C {lab_pin.sym} 600 770 0 0 {name=l75 lab=BRB}
+C {lab_pin.sym} 600 830 0 0 {name=l76 lab=VSS}
+C {capa.sym} 750 800 0 0 {name=Cw8 value=20f m=1}
+C {lab_pin.sym} 750 770 0 0 {name=l77 lab=VREF}
+C {lab_pin.sym} 750 830 0 0 {name=l78 lab=VSS}
+C {capa.sym} 900 800 0 0 {name=Cw9 value=2f m=1}
+C {lab_pin.sym} 900 770 0 0 {name=l79 lab=XZ}
+C {lab_pin.sym} 900 830 0 0 {name=l80 lab=VSS}

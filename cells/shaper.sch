@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {shaper.sch   spike-shaping low-pass, rppd and cap_cmim} 0 -300 0 0 0.4 0.4 {}
-T {60 ns per side: 12 kOhm into 5 pF} 0 -260 0 0 0.3 0.3 {}
+T {60 ns per side: 12 kOhm into 5 pF
+Cw1 and Cw2 are wire-load estimates, small beside C1 and C2.} 0 -260 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -170 0 0 {name=p2 lab=INN}
 C {opin.sym} 200 -200 0 0 {name=p3 lab=OUTP}
@@ -27,3 +28,9 @@ C {lab_pin.sym} 300 180 0 0 {name=l8 lab=VSS}
 T {as R1} 330 -10 0 0 0.2 0.2 {}
 T {5 pF, 60 ns with R1} 130 140 0 0 0.2 0.2 {}
 T {as C1} 330 140 0 0 0.2 0.2 {}
+C {capa.sym} 500 150 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 500 120 0 0 {name=l9 lab=OUTP}
+C {lab_pin.sym} 500 180 0 0 {name=l10 lab=VSS}
+C {capa.sym} 650 150 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 650 120 0 0 {name=l11 lab=OUTN}
+C {lab_pin.sym} 650 180 0 0 {name=l12 lab=VSS}

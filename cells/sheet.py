@@ -99,6 +99,17 @@ def wire(name, net, value):
     return ("wire", name, (net, value), "")
 
 
+def wires(loads):
+    """loads: (net, value) pairs, numbered Cw1 upwards."""
+    return [wire("Cw%d" % number, net, value) for number, (net, value) in enumerate(loads, 1)]
+
+
+def wire_note(loads):
+    if len(loads) == 2:
+        return "Cw1 and Cw2 are wire-load estimates."
+    return "Cw1 to Cw%d are wire-load estimates." % len(loads)
+
+
 def rows_of(devices, columns):
     return [devices[start:start + columns] for start in range(0, len(devices), columns)]
 

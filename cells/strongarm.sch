@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {strongarm.sch   StrongARM latch with set-reset latch} 0 -560 0 0 0.4 0.4 {}
-T {Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw4 are estimated wire loads.} 0 -520 0 0 0.25 0.25 {}
+T {Typed out by cells/comparator_sch.py, edit that script. Cw1 to Cw11 are wire-load estimates.} 0 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=INP}
 C {ipin.sym} 200 -380 0 0 {name=p2 lab=INN}
 C {ipin.sym} 400 -380 0 0 {name=p3 lab=CLK}
@@ -209,3 +209,24 @@ C {lab_pin.sym} 800 1030 0 0 {name=l98 lab=VSS}
 C {capa.sym} 1200 1000 0 0 {name=Cw4 value=2f m=1}
 C {lab_pin.sym} 1200 970 0 0 {name=l99 lab=DN}
 C {lab_pin.sym} 1200 1030 0 0 {name=l100 lab=VSS}
+C {capa.sym} 1600 1000 0 0 {name=Cw5 value=2f m=1}
+C {lab_pin.sym} 1600 970 0 0 {name=l101 lab=TAIL}
+C {lab_pin.sym} 1600 1030 0 0 {name=l102 lab=VSS}
+C {capa.sym} 2000 1000 0 0 {name=Cw6 value=2f m=1}
+C {lab_pin.sym} 2000 970 0 0 {name=l103 lab=SP}
+C {lab_pin.sym} 2000 1030 0 0 {name=l104 lab=VSS}
+C {capa.sym} 2400 1000 0 0 {name=Cw7 value=2f m=1}
+C {lab_pin.sym} 2400 970 0 0 {name=l105 lab=SN}
+C {lab_pin.sym} 2400 1030 0 0 {name=l106 lab=VSS}
+C {capa.sym} 2800 1000 0 0 {name=Cw8 value=1f m=1}
+C {lab_pin.sym} 2800 970 0 0 {name=l107 lab=S1}
+C {lab_pin.sym} 2800 1030 0 0 {name=l108 lab=VSS}
+C {capa.sym} 3200 1000 0 0 {name=Cw9 value=1f m=1}
+C {lab_pin.sym} 3200 970 0 0 {name=l109 lab=S2}
+C {lab_pin.sym} 3200 1030 0 0 {name=l110 lab=VSS}
+C {capa.sym} 3600 1000 0 0 {name=Cw10 value=5f m=1}
+C {lab_pin.sym} 3600 970 0 0 {name=l111 lab=Q}
+C {lab_pin.sym} 3600 1030 0 0 {name=l112 lab=VSS}
+C {capa.sym} 4000 1000 0 0 {name=Cw11 value=5f m=1}
+C {lab_pin.sym} 4000 970 0 0 {name=l113 lab=QB}
+C {lab_pin.sym} 4000 1030 0 0 {name=l114 lab=VSS}

@@ -5,7 +5,7 @@
 """Both modulators are regular arrays of transmission gates. Run from the
 project root; it rewrites cells/chopper_in.sch and cells/chopper_out.sch."""
 
-from sheet import Sheet
+from sheet import Sheet, wire_note
 
 
 def gate(sheet, name, x, y, a, b, on, off, width, fingers, note):
@@ -15,12 +15,15 @@ def gate(sheet, name, x, y, a, b, on, off, width, fingers, note):
               "PMOS twice as wide for equal Ron")
 
 
+CHOPPER_IN_LOADS = [("MIP", "30f"), ("MIN", "30f"), ("AP", "30f"), ("AN", "30f"), ("RC1", "2f"), ("RC2", "2f")]
+
+
 def chopper_in():
     sheet = Sheet("chopper_in.sch   input modulator with calibration branches",
                   "Typed out by cells/tg_array.py, edit that script. In CAL the bridge is cut "
                   "and both modulator inputs\nare fed from BP through R_cal while the modulator "
                   "keeps switching, so its own spikes stay.\nThe pilot capacitor on AP is driven "
-                  "by PIL (M and CAL), its twin on AN is static. Cw* are estimated wire loads.")
+                  "by PIL (M and CAL), its twin on AN is static. " + wire_note(CHOPPER_IN_LOADS))
     sheet.pins([("ipin", "BP"), ("ipin", "BN"), ("opin", "AP"), ("opin", "AN"), ("ipin", "M"), ("ipin", "MB"),
                 ("ipin", "CAL"), ("ipin", "CALB"), ("ipin", "PIL"), ("iopin", "VDD"), ("iopin", "VSS")])
 
@@ -46,15 +49,15 @@ def chopper_in():
     sheet.mim("C2", 1000, 150, "AN", "VSS", "6.8e-6", "static twin of C1")
     sheet.mim("C3", 1000, 300, "AP", "VSS", "52e-6", "4 pF holds the pilot kick under 50 mV")
     sheet.mim("C4", 1000, 450, "AN", "VSS", "52e-6", "as C3")
-    for index, net in enumerate(["MIP", "MIN", "AP", "AN"], 1):
-        sheet.wire_load("Cw%d" % index, 1400 + 150 * index, 0, net, "30f")
+    for index, (net, value) in enumerate(CHOPPER_IN_LOADS, 1):
+        sheet.wire_load("Cw%d" % index, 1400 + 150 * index, 0, net, value)
     sheet.write("cells/chopper_in.sch")
 
 
 def chopper_out():
     sheet = Sheet("chopper_out.sch   demodulator, four transmission gates",
                   "Typed out by cells/tg_array.py, edit that script. The gates drive the output "
-                  "low-pass,\nwhose 88 kOhm makes their Ron negligible. Cw* are estimated wire loads.")
+                  "low-pass,\nwhose 88 kOhm makes their Ron negligible. Cw1 and Cw2 are wire-load estimates.")
     sheet.pins([("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "D"), ("ipin", "DB"),
                 ("iopin", "VDD"), ("iopin", "VSS")])
     gate(sheet, "1", 100, 0, "INP", "OUTP", "D", "DB", 4, 1, "small: Ron adds to 88 kOhm, charge injection stays low")
