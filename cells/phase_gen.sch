@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {phase_gen.sch   chopper, comparator and auto-zero phases} 0 -560 0 0 0.4 0.4 {}
-T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw4 are wire-load estimates.
+T {Typed out by cells/clock_sch.py, edit that script. Cw1 to Cw17 are wire-load estimates.
 Each pair gets its true phase through an inverter and its complement through an always-on gate, so
 both drivers switch together. No cross-coupled pair joins the outputs: its regenerative loop let
 the simulator's Newton iteration diverge when a step spanned an edge.} 0 -520 0 0 0.25 0.25 {}
@@ -307,3 +307,42 @@ C {lab_pin.sym} 0 1230 0 0 {name=l142 lab=VSS}
 C {capa.sym} 400 1200 0 0 {name=Cw4 value=2f m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l143 lab=JN}
 C {lab_pin.sym} 400 1230 0 0 {name=l144 lab=VSS}
+C {capa.sym} 800 1200 0 0 {name=Cw5 value=5f m=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l145 lab=K1}
+C {lab_pin.sym} 800 1230 0 0 {name=l146 lab=VSS}
+C {capa.sym} 1200 1200 0 0 {name=Cw6 value=5f m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l147 lab=J1}
+C {lab_pin.sym} 1200 1230 0 0 {name=l148 lab=VSS}
+C {capa.sym} 1600 1200 0 0 {name=Cw7 value=30f m=1}
+C {lab_pin.sym} 1600 1170 0 0 {name=l149 lab=M}
+C {lab_pin.sym} 1600 1230 0 0 {name=l150 lab=VSS}
+C {capa.sym} 2000 1200 0 0 {name=Cw8 value=30f m=1}
+C {lab_pin.sym} 2000 1170 0 0 {name=l151 lab=MB}
+C {lab_pin.sym} 2000 1230 0 0 {name=l152 lab=VSS}
+C {capa.sym} 0 1400 0 0 {name=Cw9 value=20f m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l153 lab=D}
+C {lab_pin.sym} 0 1430 0 0 {name=l154 lab=VSS}
+C {capa.sym} 400 1400 0 0 {name=Cw10 value=20f m=1}
+C {lab_pin.sym} 400 1370 0 0 {name=l155 lab=DB}
+C {lab_pin.sym} 400 1430 0 0 {name=l156 lab=VSS}
+C {capa.sym} 800 1400 0 0 {name=Cw11 value=10f m=1}
+C {lab_pin.sym} 800 1370 0 0 {name=l157 lab=DLIN}
+C {lab_pin.sym} 800 1430 0 0 {name=l158 lab=VSS}
+C {capa.sym} 1200 1400 0 0 {name=Cw12 value=10f m=1}
+C {lab_pin.sym} 1200 1370 0 0 {name=l159 lab=LAT}
+C {lab_pin.sym} 1200 1430 0 0 {name=l160 lab=VSS}
+C {capa.sym} 1600 1400 0 0 {name=Cw13 value=10f m=1}
+C {lab_pin.sym} 1600 1370 0 0 {name=l161 lab=AZ}
+C {lab_pin.sym} 1600 1430 0 0 {name=l162 lab=VSS}
+C {capa.sym} 2000 1400 0 0 {name=Cw14 value=10f m=1}
+C {lab_pin.sym} 2000 1370 0 0 {name=l163 lab=AZB}
+C {lab_pin.sym} 2000 1430 0 0 {name=l164 lab=VSS}
+C {capa.sym} 0 1600 0 0 {name=Cw15 value=1f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l165 lab=PN}
+C {lab_pin.sym} 0 1630 0 0 {name=l166 lab=VSS}
+C {capa.sym} 400 1600 0 0 {name=Cw16 value=1f m=1}
+C {lab_pin.sym} 400 1570 0 0 {name=l167 lab=NP}
+C {lab_pin.sym} 400 1630 0 0 {name=l168 lab=VSS}
+C {capa.sym} 800 1600 0 0 {name=Cw17 value=10f m=1}
+C {lab_pin.sym} 800 1570 0 0 {name=l169 lab=PIL}
+C {lab_pin.sym} 800 1630 0 0 {name=l170 lab=VSS}
