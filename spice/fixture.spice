@@ -1,8 +1,7 @@
 * ---------------------------------------------------------------------------
 * fixture.spice   catchop_analog as every channel bench drives it
 * ---------------------------------------------------------------------------
-* IBIAS from a 10 uA source, CLK at VDDD level through 200 Ohm with 2 ns edges
-* (each edge a ten-segment PWL, so that no time step spans it),
+* IBIAS from a 10 uA source, CLK at VDDD level through 200 Ohm with 2 ns edges,
 * CODE and CAL from VDDD-level sources set by parameters, the bridge fixture
 * with its differential signal v(SIG) and common-mode signal v(CM), and 10 pF
 * on each output. VDD and VDDD
@@ -24,8 +23,7 @@
 
 * bias and clock
 IB    VDD ibias 10u
-VCLK  clks 0 pwl(0 0 0.2n {0.1*vddd} 0.4n {0.2*vddd} 0.6n {0.3*vddd} 0.8n {0.4*vddd} 1n {0.5*vddd} 1.2n {0.6*vddd} 1.4n {0.7*vddd} 1.6n {0.8*vddd} 1.8n {0.9*vddd} 2n {1*vddd}
-+ {clkhigh+0n} {1*vddd} {clkhigh+0.2n} {0.9*vddd} {clkhigh+0.4n} {0.8*vddd} {clkhigh+0.6n} {0.7*vddd} {clkhigh+0.8n} {0.6*vddd} {clkhigh+1n} {0.5*vddd} {clkhigh+1.2n} {0.4*vddd} {clkhigh+1.4n} {0.3*vddd} {clkhigh+1.6n} {0.2*vddd} {clkhigh+1.8n} {0.1*vddd} {clkhigh+2n} {0*vddd} 5u 0) r=0
+VCLK  clks 0 pulse(0 {vddd} 0 2n 2n {clkhigh-2n} 5u)
 RCLK  clks clk 200
 
 * delay code and mode, each through 2 kOhm and 2 pF so that a step made by
@@ -56,10 +54,11 @@ xdut  VDD 0 VDDD ibias clk calin code0 code1 code2 code3 code4 brt brb inp inn O
 CLP   OUTP 0 10p
 CLN   OUTN 0 10p
 
-* time-step bounds where a slow node trips a chain of fast stages: the code
-* and mode inputs, the ramp nearing the delay line's detector, the
+* time-step bounds where a node trips a chain of fast stages: 4 ns after each
+* clock edge, the code and mode inputs, the ramp nearing the delay line's detector, the
 * detector's own steep rise, and the last two slow stages of the delay
 * line's reset-pulse chain
+NCLK  clk            VDDD step_clock
 NCAL  calin          VDDD step_input
 NC0   code0          VDDD step_input
 NC1   code1          VDDD step_input
@@ -70,6 +69,7 @@ NRAMP xdut.xdelay.r  VDD  step_ramp
 NTRIP xdut.xdelay.t1 VDD  step_trip
 NSLOW xdut.xdelay.h3 VDD  step_slow
 NEDGE xdut.xdelay.h4 VDD  step_edge
+.model step_clock step_guard low=1 high=1 bound=0.2n period=5u delay={clkhigh} window=4n
 .model step_input step_guard low=0.05 high=0.95 bound={bound_input}
 .model step_ramp  step_guard low=0.42 high=0.62 bound={bound_ramp}
 .model step_trip  step_guard low=0.12 high=0.75 bound={bound_trip}
