@@ -17,7 +17,7 @@
 * its outputs outp and outn.
 
 .param clkhigh=2.5u
-.param bound_input=0.5n bound_ramp=2n bound_trip=0.3n bound_slow=0.5n bound_edge=0.3n
+.param bound_input=0.5n bound_ramp=2n bound_trip=0.3n bound_slow=0.5n bound_edge=0.3n bound_steep=0.1n
 
 .subckt fixture SIG CM VDD VDDD OUTP OUTN DEC code=12 rbridge=4.3k cal=0 noisy=1
 
@@ -55,9 +55,10 @@ CLP   OUTP 0 10p
 CLN   OUTN 0 10p
 
 * time-step bounds where a node trips a chain of fast stages: 4 ns after each
-* clock edge, the code and mode inputs, the ramp nearing the delay line's detector, the
-* detector's own steep rise, and the last two slow stages of the delay
-* line's reset-pulse chain
+* clock edge, the code and mode inputs, the ramp nearing the delay line's
+* detector, the detector's rise, and the last two slow stages of the delay
+* line's reset-pulse chain, with 0.1 ns steps across the steepest part of the
+* last two
 NCLK  clk            VDDD step_clock
 NCAL  calin          VDDD step_input
 NC0   code0          VDDD step_input
@@ -69,12 +70,15 @@ NRAMP xdut.xdelay.r  VDD  step_ramp
 NTRIP xdut.xdelay.t1 VDD  step_trip
 NSLOW xdut.xdelay.h3 VDD  step_slow
 NEDGE xdut.xdelay.h4 VDD  step_edge
+NSTP1 xdut.xdelay.t1 VDD  step_steep
+NSTP2 xdut.xdelay.h4 VDD  step_steep
 .model step_clock step_guard low=1 high=1 bound=0.2n period=5u delay={clkhigh} window=4n
 .model step_input step_guard low=0.05 high=0.95 bound={bound_input}
 .model step_ramp  step_guard low=0.42 high=0.62 bound={bound_ramp}
 .model step_trip  step_guard low=0.12 high=0.75 bound={bound_trip}
 .model step_slow  step_guard low=0.2  high=0.8  bound={bound_slow}
 .model step_edge  step_guard low=0.1  high=0.97 bound={bound_edge}
+.model step_steep step_guard low=0.35 high=0.65 bound={bound_steep}
 .ends fixture
 
 .ic v(xfix.xdut.xavg.mp)={0.591*vdd} v(xfix.xdut.xavg.xc1.1)={0.591*vdd} v(xfix.xdut.xavg.xc2.1)={0.591*vdd}

@@ -127,9 +127,19 @@ While designing, one bench runs at one corner with
 
 Every bench is a plain ngspice deck in benches/, driving the channel through
 the fixture in spice/fixture.spice: IBIAS from a 10 uA source, CLK at VDDD
-level through 200 Ohm with 2 ns edges, the bridge fixture (four ideal arms,
-3 pF on each node) and 10 pF on each output. Waveform figures are computed
-by scripts/measure.py, whose tests are in tests/.
+level through 200 Ohm with 2 ns edges, CODE and CAL through 2 kOhm and 2 pF,
+the bridge fixture (four ideal arms, 3 pF on each node) and 10 pF on each
+output. Waveform figures are computed by scripts/measure.py, whose tests are
+in tests/.
+
+The kit's MOS models run through OSDI, where ngspice applies no voltage
+limiting and starts each retry of a rejected time step from the last iterate
+of that step. A step that spans a trip in the clock path therefore ran away
+to NaN, or left the delay line's latch flipped early (doc/failures.md, 12 and
+13). The fixture holds bench elements from benches/step_guard.va, which carry
+no current and bound the time step for 4 ns after each clock edge and while
+the code inputs, the delay line's ramp, its detector and its reset-pulse
+chain pass their trip regions. `make` compiles them with OpenVAF.
 
 The benches depart from the plan in the following ways, each for the reason
 given.
@@ -138,16 +148,24 @@ given.
   offset storage nodes of the preamplifier float between auto-zero phases.
   Channel benches therefore start from a 2 us supply ramp with uic, with the
   averager and the output low-pass preset to VREF (spice/fixture.spice).
+- Channel benches run at reltol 1e-3. The cal bench at half that reltol moves
+  the calibrated offset by the amount given in doc/design_review.rst (case 9).
+- channel fits the 5 kHz tone over half its period (15 to 115 us), and bw
+  uses seven tones on a 12.5 kHz grid over 80 us.
 - noise is a .noise estimate of the signal path held in one chopper phase by
   static phase sources, read near 200 kHz, where chopping takes the noise
   from. The bridge arms are silent.
 - cmrr applies +-100 mV common-mode and +-10 mV differential steps instead of
-  a 1 kHz tone, which would need a millisecond of simulation per corner. Its
-  differential gain is read 10 us after each step, while the averager still
-  loads the output, so the figure is low by about 1 dB.
-- cal follows the search in one continuous run per sample: three trial
-  decisions a bit instead of 32, with the averager preset by bench switches
-  to the mean of the last period instead of 64 periods of settling.
+  a 1 kHz tone, which would need a millisecond of simulation per corner. Each
+  level is held 12 us and read over its last period, while the averager still
+  loads the output, so the differential gain reads about 1 dB low.
+- cal follows the search in one continuous run per sample: three decisions a
+  bit instead of 32, with the averager preset to the mean of the last period
+  by bench conductances that close over about 30 ns (spice/preset.spice)
+  instead of 64 periods of settling. Normal mode presets the averager to the
+  value predicted from the steps before.
+- startup clamps the amplifier outputs to each rail through 10 Ohm bench
+  conductances at 60 and 95 us.
 - delay_line is one ramp shared by both clock edges rather than an even chain
   of starved inverters, whose rise and fall delays parted by up to 5.3 ns
   under mismatch (doc/failures.md).

@@ -105,11 +105,16 @@ of its reset-pulse chain, the clock input edge), the iteration ran away to
 hundreds of volts and then to NaN, and every shorter retry started from the
 NaN. The fix has three parts.
 
-- The channel fixture bounds the time step while those slow nodes pass
-  their trip region (benches/step_guard.va, a bench element that carries no
-  current): 1 ns while the ramp is between 0.3 and 0.65 VDD, and 0.25 ns
-  while the detector output or the third reset-chain stage is between 0.1
-  and 0.9 VDD, and 0.2 ns during the clock input edge.
+- The channel fixture bounds the time step where such a trip can come
+  (benches/step_guard.va, a bench element that carries no current): 0.2 ns
+  for 4 ns after each clock edge, 0.5 ns while a code or mode input crosses
+  its shifter, 2 ns while the ramp nears the detector (0.42 to 0.62 VDD),
+  0.3 ns during the detector's steep rise (0.12 to 0.75 VDD), and 0.5 and
+  0.3 ns while the last two stages of the reset-pulse chain switch. A first
+  set with wider windows cost 2.7 times the time points of a run. This set
+  adds time points but costs no CPU, because the short steps converge in
+  fewer iterations: 25 us of the channel at typical took 30.7 s, against
+  34.4 s with the clock bound alone.
 - The delay line's latch keeper now acts through 0.95 MOhm of rhigh with a
   75 fF hold capacitor, where a keeper gate fought the pass gate and the
   iteration cycled between the latch's two states. phase_gen's weak
