@@ -10,7 +10,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GUARD   := build/step_guard.osdi
 
-.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-reltol clean
+.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail clean
 
 all: netlists channel
 
@@ -46,10 +46,11 @@ check: netlists
 	done; exit $$status
 
 # design-review runs outside the sign-off (make -j4 review): null-code sweeps
-# in both modes at the three bridges, the doubled pilot, and the cal bench at
-# half its reltol
+# in both modes at the three bridges and in normal mode on three mismatch
+# samples, the doubled pilot, the cal bench at half
+# its reltol, and the output's tail after +-10 mV steps
 REVIEW := signoff sim review/review.toml null_sweep --corner tt
-review: review-cal review-normal review-pilot review-reltol
+review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail
 
 review-cal: netlists
 	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
@@ -59,6 +60,10 @@ review-normal: netlists
 	$(REVIEW) --at cal_mode=0 --at code_first=8 --at code_last=22 --at code_step=2 \
 	  --at rbridge=2k,4.3k,8k --out build/review/normal_null
 
+review-mismatch: netlists
+	$(REVIEW) --at cal_mode=0 --at code_first=8 --at code_last=22 --at code_step=2 \
+	  --samples 3 --seed 1 --out build/review/normal_null_mismatch
+
 review-pilot: netlists
 	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
 	  --at pilot_double=1 --out build/review/pilot_double
@@ -66,6 +71,9 @@ review-pilot: netlists
 review-reltol: netlists
 	signoff sim signoff/catchop.toml cal --corner tt --samples 0 --at cal_reltol=5e-4 \
 	  --out build/review/half_reltol
+
+review-tail: netlists
+	signoff sim review/review.toml step_tail --corner tt --out build/review/step_tail
 
 clean:
 	rm -rf build

@@ -9,9 +9,9 @@
 * periods that the search logic waits. Per bit, from the most significant
 * down, the channel runs in CAL at the trial code, the averager is preset, and
 * the transistor comparator takes three decisions; the majority is kept (DEC
-* high keeps the bit). Normal mode at the found code then gives the offset
-* with no input and the gain from +-10 mV steps, and normal mode at code 12
-* the offset there. The whole run uses reltol cal_reltol (1e-3), which a
+* high keeps the bit). Normal mode then gives the offset with no input at
+* the found code and at code 12, and the gain from +-10 mV steps at the
+* found code. The whole run uses reltol cal_reltol (1e-3), which a
 * review run halves; ngspice keeps the reltol of a stopped run when it
 * resumes, so one run has one reltol.
 .include $ROOT/spice/catchop_analog.spice
@@ -101,36 +101,25 @@ let found_code = code
 let sat = (code lt 0.5) + (code gt 30.5)
 print found_code sat
 
-* normal mode: no input, +10 mV and -10 mV at the found code, then no input
-* at code 12; the averager preset for each step is predicted from the steps
-* before it
+* normal mode: no input at the found code and then at code 12, then +10 mV
+* and -10 mV at the found code. Each step presets the averager to the value
+* predicted from the steps before and reads the output over the last period
+* of each 9 us block. After a 10 mV step the first block still reads 3.7% of
+* the step (doc/failures.md), so no offset is read after a signal step, and
+* the first step, which follows CAL, takes three blocks.
 alter v.xfix.vcal dc = 0
 let step = 0
 while step < 3.5
+  let blocks = 2
   if step = 0
+    let blocks = 3
     let b0 = code - 2*floor(code/2)
     let b1 = floor(code/2) - 2*floor(code/4)
     let b2 = floor(code/4) - 2*floor(code/8)
     let b3 = floor(code/8) - 2*floor(code/16)
     let b4 = floor(code/16)
-    alter v.xfix.vc0 dc = $&b0*$&vd
-    alter v.xfix.vc1 dc = $&b1*$&vd
-    alter v.xfix.vc2 dc = $&b2*$&vd
-    alter v.xfix.vc3 dc = $&b3*$&vd
-    alter v.xfix.vc4 dc = $&b4*$&vd
   end
   if step = 1
-    alter vsig dc = 10m
-    let mp = mp0 + 0.1
-    let mn = mn0 - 0.1
-  end
-  if step = 2
-    alter vsig dc = -10m
-    let mp = 2*mp0 - mp1
-    let mn = 2*mn0 - mn1
-  end
-  if step = 3
-    alter vsig dc = 0
     alter v.xfix.vc0 dc = 0
     alter v.xfix.vc1 dc = 0
     alter v.xfix.vc2 dc = $&vd
@@ -139,7 +128,25 @@ while step < 3.5
     let mp = mp0
     let mn = mn0
   end
-  repeat 2
+  if (step = 0) | (step = 2)
+    alter v.xfix.vc0 dc = $&b0*$&vd
+    alter v.xfix.vc1 dc = $&b1*$&vd
+    alter v.xfix.vc2 dc = $&b2*$&vd
+    alter v.xfix.vc3 dc = $&b3*$&vd
+    alter v.xfix.vc4 dc = $&b4*$&vd
+  end
+  if step = 2
+    alter vsig dc = 10m
+    let mp = mp0 + 0.1
+    let mn = mn0 - 0.1
+  end
+  if step = 3
+    alter vsig dc = -10m
+    let mp = 2*mp0 - mp2
+    let mn = 2*mn0 - mn2
+  end
+  let block = 0
+  while block < blocks - 0.5
     alter vpp dc = $&mp
     alter vpn dc = $&mn
     alter vpc dc = 1
@@ -155,17 +162,18 @@ while step < 3.5
     meas tran meann avg v(outn) from=$&tfrom to=$&tnow
     let mp = meanp
     let mn = meann
+    let block = block + 1
   end
   let mp$&step = mp
   let mn$&step = mn
   let out$&step = mp - mn
   let step = step + 1
 end
-let gain = (out1 - out2)/20m
+let gain = (out2 - out3)/20m
 let gain_db = 20*log10(gain)
 let offset_signed_uv = out0/gain*1e6
 let offset_uv = abs(offset_signed_uv)
-let offset_code12_uv = abs(out3/gain*1e6)
+let offset_code12_uv = abs(out1/gain*1e6)
 print gain_db offset_signed_uv offset_uv offset_code12_uv
 .endc
 .end

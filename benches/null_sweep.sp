@@ -6,7 +6,8 @@
 * Figures are referred to the input with the nominal gain of 20. In CAL mode
 * the peak differential kick at the amplifier input is read too. A linear
 * interpolation between the two codes around the sign change gives the null.
-* pilot_double adds a second pilot capacitor and its balancing twin.
+* pilot_double=1 adds a second pilot capacitor and its balancing twin. The run
+* uses reltol 1e-3, as the cal bench does.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
@@ -22,15 +23,15 @@ VDDD  vddd 0 pwl(0 0 2u {vddd})
 VSIG  sig 0 0
 xfix  sig 0 vdd vddd outp outn dec fixture code={code_first} cal={cal_mode} rbridge={rbridge}
 
-.if (pilot_double == 1)
-XCPIL2 xfix.xdut.ap xfix.xdut.pil cap_cmim w=6.8e-6 l=6.8e-6
-XCBAL2 xfix.xdut.an 0 cap_cmim w=6.8e-6 l=6.8e-6
-.endif
+* second pilot and its twin, each the 70 fF of the cell's 6.8 um cap_cmim
+CPIL2 xfix.xdut.ap xfix.xdut.pil {pilot_double*70f}
+CBAL2 xfix.xdut.an 0 {pilot_double*70f}
 
 .include $ROOT/spice/preset.spice
 
 .control
 save outp outn vddd xfix.xdut.ap xfix.xdut.an
+option reltol=1e-3
 let tnow = 10u
 stop when time = $&tnow
 tran 5n 500u 0 20n uic
@@ -78,8 +79,9 @@ while code < code_last + 0.5
   end
   let input_uv = (mp - mn)/20*1e6
   if cal_mode > 0.5
-    meas tran kick_max max v(xfix.xdut.ap, xfix.xdut.an) from=$&tfrom to=$&tnow
-    meas tran kick_min min v(xfix.xdut.ap, xfix.xdut.an) from=$&tfrom to=$&tnow
+    let kick = v(xfix.xdut.ap) - v(xfix.xdut.an)
+    meas tran kick_max max kick from=$&tfrom to=$&tnow
+    meas tran kick_min min kick from=$&tfrom to=$&tnow
     if abs(kick_max)*1e3 > kick_mv
       let kick_mv = abs(kick_max)*1e3
     end

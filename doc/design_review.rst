@@ -12,7 +12,8 @@ specification added four cases (C1 to C4). The table below keeps each
 finding in short form with its severity, the fix that the plan or the design
 took, and the bench or run that now covers it. The bench names refer to
 ``signoff/catchop.toml``; a case that no bench covers yet is listed in
-``signoff/pending`` or in section 3.
+``signoff/pending``. Section 3 gives the review runs made outside the
+sign-off.
 
 2. Findings
 ===========
@@ -36,17 +37,17 @@ The findings and their present coverage are listed in the following table.
      - In CAL both modulator inputs are fed from BP through R_cal while the
        modulator keeps switching. The pilot is a 70 fF cap_cmim on AP, and
        4 pF on each amplifier input holds its kick near 50 mV.
-     - cal bench prints the CAL output at every trial code. The pilot span,
-       the peak kick and the run with a doubled pilot are not run yet
-       (section 3).
+     - cal bench prints the CAL output at every trial code; pilot span
+       429 uV and peak kick 35.8 mV over codes 2 to 29, and the doubled
+       pilot, in section 3.
    * - 2
      - Without a source pole in CAL, the CAL null came 1.3 to 5 codes ahead
        of the normal-mode null.
      - major
      - R_cal (3.2 kOhm with its switch) gives the CAL path the DM source pole
        of the 4.3 kOhm bridge, including the input capacitors.
-     - cal bench at 2, 4.3 and 8 kOhm (found code and offset). The null-code
-       sweeps are not run yet (section 3).
+     - cal bench at 2, 4.3 and 8 kOhm (found code and offset); CAL null
+       13.92 to 13.93 at the three bridges (section 3).
    * - 3
      - The null is the median of the chain's impulse response, 143 to 193 ns
        for an 80 ns shaper, beyond a line that shortens at 3.0 V. An end code
@@ -94,10 +95,11 @@ The findings and their present coverage are listed in the following table.
      - reltol of 1e-3 leaves millivolts of error on a 2 V node, more than the
        0.4 mV that 20 uV gives at the output.
      - major
-     - Offset benches run at reltol 1e-4.
-     - The run at half the reltol is not made yet (section 3). The simulator
-       shunt of the channel benches moves the nominal offset by 2.5 uV, a
-       larger artefact than the reltol test aims at.
+     - Channel benches run at reltol 1e-3.
+     - The cal bench at half the reltol moves the offset by less than
+       0.001 uV (section 3). The simulator shunt of the channel benches
+       moved the nominal offset by 2.5 uV in an earlier run, a larger
+       artefact than the reltol test aims at.
    * - 10
      - 1 nV/rtHz after the amplifier forced 640 pF of cap_cmim.
      - minor
@@ -120,7 +122,9 @@ The findings and their present coverage are listed in the following table.
      - major
      - The residual is measured on transistors at the found code rather than
        built from the budget; the slope comes from the null-code sweep.
-     - offset rows (cal bench). The sweep is not run yet.
+     - offset rows (cal bench). The normal-mode sweep moves by less than
+       1 uV over codes 8 to 22 on three mismatch samples, so no null and no
+       slope can be read at typical (section 3).
    * - C3
      - The preamplifier's switched input charge builds an offset on the
        averager that a preset bench hides.
@@ -137,10 +141,56 @@ The findings and their present coverage are listed in the following table.
      - cal bench uses this sense. The cosimulation with the search logic is
        not built (``signoff/pending``).
 
-3. Runs not yet made
-====================
+3. Review runs
+==============
 
-The pilot span and peak kick over the code range, the run with the pilot
-capacitor doubled, the CAL and normal-mode null codes at 2, 4.3 and 8 kOhm,
-and the cal bench at half its reltol are not run yet. They stand in
-``signoff/pending`` under design_review_runs.
+The runs below are made by ``make -j4 review`` outside the sign-off, at
+typical on the schematic netlists, and leave their logs in build/review/.
+The figures are from the runs of 2026-12-24. Null-code sweeps
+(benches/null_sweep.sp) preset the averager twice at each code and read the
+output over the last 5 us of each 9 us block, referred to the input with a
+gain of 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Run (make target)
+     - What it does
+     - Result
+   * - review-cal
+     - CAL mode, codes 2 to 29 in steps of 3, bridges 2, 4.3 and 8 kOhm,
+       nominal devices
+     - Null at code 13.93, 13.93 and 13.92; slope -18.3 uV a code; pilot
+       span 429 uV (the plan asks at least 250 uV); peak differential kick
+       at the amplifier input 35.8 mV (the plan asks under 50 mV).
+   * - review-pilot
+     - As review-cal at 4.3 kOhm with a second 70 fF pilot and its twin
+     - Null at code 14.09, 0.16 codes from the single pilot; span 845 uV;
+       kick 68.9 mV. The null does not follow the pilot's size.
+   * - review-normal
+     - Normal mode, codes 8 to 22 in steps of 2, the three bridges, nominal
+       devices
+     - -2.45 uV at every code, within 0.25 uV; no null.
+   * - review-mismatch
+     - As review-normal at 4.3 kOhm on three mismatch samples (seed 1)
+     - -1.9 to -2.8 uV at every code; each sample moves by less than 1 uV
+       over the range, so no null.
+   * - review-reltol
+     - cal bench, nominal devices, 4.3 kOhm, reltol 5e-4
+     - Offset -2.5675 uV against -2.5674 uV from the same bench at 1e-3
+       (``signoff sim signoff/catchop.toml cal --corner tt --samples 0``);
+       found code 14 and gain 25.96 dB in both.
+   * - review-tail
+     - benches/step_tail.sp: normal mode, three blocks a step at codes 14
+       and 12 with no input and with +-10 mV
+     - After a 10 mV step the blocks read 3.7%, 0.37% and 0.04% of the step
+       although each block presets the averager, so the cal bench reads its
+       offsets before its signal steps (doc/failures.md, 14).
+
+On the kit's mismatch the modulator's spikes hardly depend on the delay in
+normal mode: the residual offset of about -2.5 uV is the same at every code
+and bridge, and the CAL search only has to land within a few codes of its
+null. The CAL null itself does not move with the bridge or the pilot.
+Asymmetry of the drawn modulator, which the layout adds, is not in these
+runs.

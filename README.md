@@ -115,7 +115,7 @@ Two commands are used:
     make check    # script tests, then `signoff run` on every configuration in signoff/
 
 `make check` is what CI runs (.ci/run installs its packages first). It needs
-the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with OSDI, Python 3 with
+the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with OSDI, OpenVAF, Python 3 with
 numpy and scipy, and `signoff`, the sign-off command of this machine. The
 project does not write or wrap the checks that `signoff` makes. Only its last
 line `SIGNOFF PASS` means that catchop is signed off; `SIGNOFF OPEN` means

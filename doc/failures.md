@@ -110,11 +110,16 @@ NaN. The fix has three parts.
   for 4 ns after each clock edge, 0.5 ns while a code or mode input crosses
   its shifter, 2 ns while the ramp nears the detector (0.42 to 0.62 VDD),
   0.3 ns during the detector's steep rise (0.12 to 0.75 VDD), and 0.5 and
-  0.3 ns while the last two stages of the reset-pulse chain switch. A first
-  set with wider windows cost 2.7 times the time points of a run. This set
-  adds time points but costs no CPU, because the short steps converge in
-  fewer iterations: 25 us of the channel at typical took 30.7 s, against
-  34.4 s with the clock bound alone.
+  0.3 ns while the last two stages of the reset-pulse chain switch. One run
+  in about 16 still stopped at the end of the reset-pulse chain, where a
+  retry from a state 0.15 ns later diverged, so the detector and the last
+  chain stage get 0.1 ns steps between 0.35 and 0.65 VDD. A first set with
+  wider windows cost 2.7 times the time points of a run. This set adds time
+  points but little CPU, because the short steps converge in fewer
+  iterations: 25 us of the channel at typical took 30.7 s, against 34.4 s
+  with the clock bound alone, and the 0.1 ns steps add 5% (the channel bench
+  at typical, 133 s against 127 s). With them, 18 of 18 cal runs at typical
+  and slow (seeds 11 and 12, three bridges) finished.
 - The delay line's latch keeper now acts through 0.95 MOhm of rhigh with a
   75 fF hold capacitor, where a keeper gate fought the pass gate and the
   iteration cycled between the latch's two states. phase_gen's weak
@@ -136,3 +141,17 @@ affected because it limits the step to 2 ns. With the step bound of entry 12
 the latch follows T within 0.3 ns. Every channel figure before this fix,
 including the found codes and offsets in the earlier results, carried this
 error.
+
+## 14. cal bench: offset at code 12 read in the tail of a signal step
+
+The cal bench gave 35 to 37 uV at code 12 on every sample and corner, with
+the nominal devices too, while the null-code sweep in normal mode read
+-2.45 uV at every code from 8 to 22 on nominal devices. A bench that
+repeated the cal bench's normal-mode steps with three 9 us blocks each
+(typical, nominal devices) showed the cause: the code-12 step followed the
+-10 mV step, and after a 10 mV step the blocks read -371, -37 and -6.5 uV
+against -2.45 uV settled, although each block presets the averager. The
+code-12 figure was the second block of that tail. The bench now reads both
+offsets before the signal steps (found code, then code 12), gives the first
+step after CAL three blocks, and takes the gain from the +-10 mV steps last;
+two blocks leave the gain 0.04 dB low.
