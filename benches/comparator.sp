@@ -45,6 +45,16 @@ Rclk  clks  clk 200
 Raz   azs   az  200
 Razb  azbs  azb 200
 
+* time-step bounds of 0.2 ns for 4 ns after each CLK and AZ edge (at 0, 0.1,
+* 2.5 and 2.6 us of each period), where a step that spans the edge sent the
+* Newton iteration to NaN (doc/failures.md, 12 and 15)
+NGCK  clk vdd step_clock
+NGAZ  clk vdd step_az
+NGAZB clk vdd step_azb
+.model step_clock step_guard low=1 high=1 bound=0.2n period=5u delay=2.5u window=4n
+.model step_az    step_guard low=1 high=1 bound=0.2n period=5u delay=0.1u window=4n
+.model step_azb   step_guard low=1 high=1 bound=0.2n period=5u delay=2.6u window=4n
+
 * ---------------------------------------------------------------------------
 * comparator path
 * ---------------------------------------------------------------------------

@@ -155,3 +155,14 @@ code-12 figure was the second block of that tail. The bench now reads both
 offsets before the signal steps (found code, then code 12), gives the first
 step after CAL three blocks, and takes the gain from the +-10 mV steps last;
 two blocks leave the gain 0.04 dB low.
+
+## 15. comparator bench: time step too small at a clock edge
+
+The comparator bench at fast stopped with "timestep too small" at 140 us of
+its first 300 us settling run, at the start of a CLK edge, in the first
+full sign-off run with the cal bench of entry 14. Its preamplifier and
+StrongARM switch on the CLK and AZ edges as the channel's clock path does,
+so the cause is the one of entry 12. The bench now holds the same step
+bound, 0.2 ns for 4 ns after each CLK and AZ edge. With it the bench
+finished at typical (nominal and three samples), slow and fast, with the
+same offsets at typical as before.
