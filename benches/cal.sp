@@ -18,8 +18,9 @@
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
 .param rbridge=4.3k
-.param cal_reltol=1e-3
+.param cal_reltol=1e-3 warmup=10u
 .csparam cal_reltol={cal_reltol}
+.csparam warmup={warmup}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
@@ -38,7 +39,9 @@ let vd = 0
 let mp = 0
 let mn = 0
 
-* search, most significant bit first; the first trial also warms up
+* search, most significant bit first; the first trial also warms up, for
+* warmup from the supply ramp, and drops the first of its four decisions,
+* which comes before the comparator has settled (doc/failures.md, 17)
 let code = 0
 let bit = 16
 while bit > 0.5
@@ -49,7 +52,7 @@ while bit > 0.5
   let b3 = floor(trial/8) - 2*floor(trial/16)
   let b4 = floor(trial/16)
   if bit > 8
-    let tnow = 10u
+    let tnow = warmup
     stop when time = $&tnow
     tran 5n 400u 0 20n uic
     let vd = v(vddd)[length(time)-1]
@@ -78,14 +81,23 @@ while bit > 0.5
   let cal_uv = (mp - mn)*1e6
   let high = 0
   let low = 0
-  repeat 3
+  let decisions = 3
+  if bit > 8
+    let decisions = 4
+  end
+  let k = 0
+  while k < decisions - 0.5
     let tnow = tnow + 5u
     stop when time = $&tnow
     resume
     let tread = tnow - 0.5u
     meas tran decision find v(dec) at=$&tread
-    let high = high + (decision gt 0.7*vd)
-    let low = low + (decision lt 0.3*vd)
+    echo "decision at $&tread: $&decision"
+    if k > decisions - 3.5
+      let high = high + (decision gt 0.7*vd)
+      let low = low + (decision lt 0.3*vd)
+    end
+    let k = k + 1
   end
   echo "trial $&trial: CAL output $&cal_uv uV, decisions high $&high low $&low of 3"
   if high + low < 2.5

@@ -47,7 +47,7 @@ The findings and their present coverage are listed in the following table.
      - R_cal (3.2 kOhm with its switch) gives the CAL path the DM source pole
        of the 4.3 kOhm bridge, including the input capacitors.
      - cal bench at 2, 4.3 and 8 kOhm (found code and offset); CAL null
-       13.92 to 13.93 at the three bridges (section 3).
+       13.93 at each of the three bridges (section 3).
    * - 3
      - The null is the median of the chain's impulse response, 143 to 193 ns
        for an 80 ns shaper, beyond a line that shortens at 3.0 V. An end code
@@ -63,9 +63,8 @@ The findings and their present coverage are listed in the following table.
      - blocker
      - Auto-zeroed two-stage preamplifier with output offset storage ahead of
        the StrongARM.
-     - comparator bench: 0.49 uV on nominal devices at every corner, -6.3
-       and -2.4 uV on two mismatch samples at typical (the third stopped on
-       a time-step failure and stands in ``signoff/pending``).
+     - comparator bench: 0.49 uV on nominal devices at every corner, -6.3,
+       -2.4 and -5.4 uV on three mismatch samples at typical.
    * - 5
      - The offset budget left out the terms that scale with the natural spike
        A_n.
@@ -97,9 +96,8 @@ The findings and their present coverage are listed in the following table.
      - major
      - Channel benches run at reltol 1e-3.
      - The cal bench at half the reltol moves the offset by less than
-       0.001 uV (section 3). The simulator shunt of the channel benches
-       moved the nominal offset by 2.5 uV in an earlier run, a larger
-       artefact than the reltol test aims at.
+       0.001 uV (section 3). A simulator shunt, since removed, had moved
+       the nominal offset by -2.47 uV (doc/failures.md, 16).
    * - 10
      - 1 nV/rtHz after the amplifier forced 640 pF of cap_cmim.
      - minor
@@ -122,9 +120,10 @@ The findings and their present coverage are listed in the following table.
      - major
      - The residual is measured on transistors at the found code rather than
        built from the budget; the slope comes from the null-code sweep.
-     - offset rows (cal bench). The normal-mode sweep moves by less than
-       1 uV over codes 8 to 22 on three mismatch samples, so no null and no
-       slope can be read at typical (section 3).
+     - offset rows (cal bench). The normal-mode sweep stays within
+       -0.35 to +0.7 uV over codes 8 to 22 on three mismatch samples, so no
+       null and no slope stand out of the sweep's 0.05 uV resolution at
+       typical (section 3).
    * - C3
      - The preamplifier's switched input charge builds an offset on the
        averager that a preset bench hides.
@@ -146,10 +145,12 @@ The findings and their present coverage are listed in the following table.
 
 The runs below are made by ``make -j4 review`` outside the sign-off, at
 typical on the schematic netlists, and leave their logs in build/review/.
-The figures are from the runs of 2026-12-24. Null-code sweeps
-(benches/null_sweep.sp) preset the averager twice at each code and read the
-output over the last 5 us of each 9 us block, referred to the input with a
-gain of 20.
+The figures are from the runs of 2026-12-24 on commit 460c315 with the
+simulator shunt removed from the fixture (doc/failures.md, 16). Null-code
+sweeps (benches/null_sweep.sp) preset the averager twice at each code and
+read the output over the last 5 us of each 9 us block, referred to the input
+with a gain of 20; ngspice prints the node means to six digits, which
+resolves 0.05 uV at the input.
 
 .. list-table::
    :header-rows: 1
@@ -161,36 +162,35 @@ gain of 20.
    * - review-cal
      - CAL mode, codes 2 to 29 in steps of 3, bridges 2, 4.3 and 8 kOhm,
        nominal devices
-     - Null at code 13.93, 13.93 and 13.92; slope -18.3 uV a code; pilot
+     - Null at code 13.93 at each bridge; slope -18.3 uV a code; pilot
        span 429 uV (the plan asks at least 250 uV); peak differential kick
        at the amplifier input 35.8 mV (the plan asks under 50 mV).
    * - review-pilot
      - As review-cal at 4.3 kOhm with a second 70 fF pilot and its twin
      - Null at code 14.09, 0.16 codes from the single pilot; span 845 uV;
-       kick 68.9 mV. The null does not follow the pilot's size.
+       kick 68.8 mV. The null hardly follows the pilot's size.
    * - review-normal
      - Normal mode, codes 8 to 22 in steps of 2, the three bridges, nominal
        devices
-     - -2.45 uV at every code, within 0.25 uV; no null.
+     - -0.05 to +0.15 uV at every code; the printed null codes (10, 9 and
+       8) are sign changes within the resolution, not nulls.
    * - review-mismatch
      - As review-normal at 4.3 kOhm on three mismatch samples (seed 1)
-     - -1.9 to -2.8 uV at every code; each sample moves by less than 1 uV
-       over the range, so no null.
+     - -0.35 to +0.7 uV at every code, with no trend over the range; the
+       printed null codes (11, 12, 14) are sign changes of that scatter.
    * - review-reltol
      - cal bench, nominal devices, 4.3 kOhm, reltol 5e-4
-     - Offset -2.5675 uV against -2.5674 uV from the same bench at 1e-3
-       (``signoff sim signoff/catchop.toml cal --corner tt --samples 0``);
+     - Offset -0.1007 uV, as at 1e-3 in the full run without the shunt;
        found code 14 and gain 25.96 dB in both.
    * - review-tail
      - benches/step_tail.sp: normal mode, three blocks a step at codes 14
        and 12 with no input and with +-10 mV
-     - After a 10 mV step the blocks read 3.7%, 0.37% and 0.04% of the step
+     - After a 10 mV step the blocks read 3.7%, 0.34% and 0.04% of the step
        although each block presets the averager, so the cal bench reads its
        offsets before its signal steps (doc/failures.md, 14).
 
 On the kit's mismatch the modulator's spikes hardly depend on the delay in
-normal mode: the residual offset of about -2.5 uV is the same at every code
-and bridge, and the CAL search only has to land within a few codes of its
-null. The CAL null itself does not move with the bridge or the pilot.
+normal mode: the residual offset stays under 1 uV at every code and bridge,
+and the CAL search only has to land within a few codes of its null. The CAL null itself does not move with the bridge or the pilot.
 Asymmetry of the drawn modulator, which the layout adds, is not in these
 runs.

@@ -88,7 +88,6 @@ NSTP2 xdut.xdelay.h4 VDD  step_steep
 + v(outp)={0.591*vdd} v(xfix.xdut.xlpf.xc1.1)={0.591*vdd}
 + v(outn)={0.591*vdd} v(xfix.xdut.xlpf.xc2.1)={0.591*vdd}
 
-* simulator options of every channel bench
-* rshunt gives every node 100 pS, so that the floating offset storage keeps the
-* matrix conditioned at the clock edges; it shifts the cal offset by about 2.5 uV
-.options method=gear reltol=1e-4 rshunt=1e10
+* simulator options of every channel bench; no rshunt, whose 100 pS on every
+* node moved the calibrated offset by -2.47 uV (doc/failures.md, 16)
+.options method=gear reltol=1e-4

@@ -67,43 +67,47 @@ demodulator delay is too short, so the search keeps the trial bit.
 
 ## 3. Results
 
-The figures below come from the last full run of `signoff run
-signoff/catchop.toml`, on the schematic netlists (no layout is drawn yet).
-The run took 24 minutes on 8 cores (187 CPU minutes). No row is from the
-model, which is not built. Status "pending" means that the row stands in
-signoff/pending with its reason.
+The figures below come from `.ci/run` in a clean clone of commit 460c315 on
+2026-12-24, which runs `signoff run signoff/catchop.toml` whole on the
+schematic netlists (no layout is drawn yet). No row is from the model, which
+is not built. Status "pending" means that the row stands in signoff/pending
+with its reason. Offsets are magnitudes; every one was negative.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tone_typical (channel) | 25 to 27 dB | 25.53 | | | met |
-| tone (channel) | 25 to 27 dB | 25.53 | 25.47 | time-step failure | pending |
-| offset_4k3 (cal), 3 samples | <= 20 uV | 5.09, failure, 1.96 | 0.75, 2.48, 4.65 | 4.32, 2.65, 1.15 | pending |
-| offset_2k (cal), 3 samples | <= 20 uV | failure, failure, 0.80 | | | pending |
-| offset_8k (cal), 3 samples | <= 20 uV | 4.56 (stopped late), failure, 4.18 | | | pending |
-| offset_code12 (cal), stretch | <= 20 uV | 13.1 | failure | 17.6 | printed |
-| gain (cal) | 25.5 to 26.5 dB | 26.00 | failure | 26.03 | pending |
-| bandwidth (bw) | >= 40 kHz | 86.0 | 77.9 | 92.6 | met |
+| tone_typical (channel) | 25 to 27 dB | 25.44 | | | met |
+| tone (channel) | 25 to 27 dB | 25.44 | 25.41 | 25.52 | met |
+| offset_4k3 (cal), 3 samples | <= 20 uV | 3.92, 3.24, 2.72 | 2.73, 2.86, 2.54 | 4.00, 4.12, 3.05 | met |
+| offset_2k (cal), 3 samples | <= 20 uV | 2.16, 2.63, 1.26 | | | met |
+| offset_8k (cal), 3 samples | <= 20 uV | 6.51, 5.89, 5.20 | | | met |
+| offset_code12 (cal), stretch | <= 20 uV | 2.47 | 2.23 | 2.70 | met |
+| offset_stretch (cal), stretch | <= 5 uV | 2.57 | 2.38 | 2.80 | met |
+| gain (cal) | 25.5 to 26.5 dB | 25.96 | 25.89 | 26.02 | met |
+| bandwidth (bw) | >= 40 kHz | 87.8 | 78.9 | 96.7 | met |
 | noise (noise, .noise estimate) | <= 30 nV/rtHz | 16.0 | 14.3 | 17.3 | met |
 | supply (supply) | <= 1.2 mA | 0.649 | | | met |
-| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 135.6 | 112.5 | 138.7 | met |
+| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 145.9 | 138.2 | 142.8 | met |
 | amp_pm_dm (amp_loop) | >= 60 deg | 82.4 | 83.1 | 81.7 | met |
-| amp_pm_cm (amp_loop) | >= 45 deg | 73.5 | 79.8 | 66.1 | met |
-| servo_pm (servo_loop) | >= 45 deg | 67.4 | 72.6 | 62.5 | met |
-| startup (startup) | <= 100 us | 57.6 | 57.5 | 57.9 | met |
+| amp_pm_cm (amp_loop) | >= 45 deg | 73.5 | 79.8 | 66.0 | met |
+| servo_pm (servo_loop) | >= 45 deg | 67.3 | 72.5 | 62.4 | met |
+| startup (startup) | <= 100 us | 57.6 | 57.6 | 57.9 | met |
 | cal_time, thd, model_agreement | model | | | | pending, not built |
 | logic_bench, logic_reset, flow rows | logic | | | | pending, not built |
 
 The project adds rows for its blocks, all met in the same run: delay line
-monotonic at every corner with a rise-to-fall difference of 0.02 to 0.11 ns
+monotonic at every corner with a rise-to-fall difference of 0.06 to 0.11 ns
 (delay_line), phase skew of 0.04 to 0.08 ns (phase_gen), and comparator
-offset of 0.49 uV on nominal devices at every corner and -6.3 and -2.4 uV
-on two mismatch samples at typical (comparator; the third sample stopped on
-a time-step failure). The cal runs found codes 14 to 17 and never raised
-SAT. The offsets of about 1 to 5 uV include a bench artefact of about
-2.5 uV from the simulator shunt (doc/failures.md). At 5 kHz the averager
-loads the output low-pass, so the tone gain is 0.5 dB below the DC gain.
+offset of 0.49 uV on nominal devices at every corner and -6.3, -2.4 and
+-5.4 uV on three mismatch samples at typical (comparator). The cal runs
+found codes 13 to 14 at typical, 11 to 12 at slow and 16 at fast, and never
+raised SAT. On nominal devices the offset is about 2.5 uV at every code
+(doc/design_review.rst, section 3), so the search lands where the spikes
+leave little; the mismatch samples add up to 4 uV that grows with the
+bridge resistance. At 5 kHz the averager loads the output low-pass, so the
+tone gain is 0.5 dB below the DC gain.
 
-The tone at the output of the channel bench at typical, from that run:
+The tone at the output of the channel bench at typical, from that run
+(scripts/plot_tone.py):
 
 ![channel tone at tt](doc/channel_tone_tt.png)
 
@@ -121,7 +125,9 @@ project does not write or wrap the checks that `signoff` makes. Only its last
 line `SIGNOFF PASS` means that catchop is signed off; `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending with its reason.
 While designing, one bench runs at one corner with
-`signoff sim signoff/catchop.toml BENCH --corner tt`.
+`signoff sim signoff/catchop.toml BENCH --corner tt`. `make -j4 review`
+makes the design-review runs of doc/design_review.rst (section 3), outside
+the sign-off, into build/review/.
 
 ## 5. Benches
 
@@ -139,7 +145,9 @@ to NaN, or left the delay line's latch flipped early (doc/failures.md, 12 and
 13). The fixture holds bench elements from benches/step_guard.va, which carry
 no current and bound the time step for 4 ns after each clock edge and while
 the code inputs, the delay line's ramp, its detector and its reset-pulse
-chain pass their trip regions. `make` compiles them with OpenVAF.
+chain pass their trip regions; the comparator bench bounds the step after
+its CLK and AZ edges. `make` compiles the element with OpenVAF. Every
+simulator run of the last full sign-off run finished.
 
 The benches depart from the plan in the following ways, each for the reason
 given.
@@ -149,7 +157,8 @@ given.
   Channel benches therefore start from a 2 us supply ramp with uic, with the
   averager and the output low-pass preset to VREF (spice/fixture.spice).
 - Channel benches run at reltol 1e-3. The cal bench at half that reltol moves
-  the calibrated offset by the amount given in doc/design_review.rst (case 9).
+  the calibrated offset by less than 0.001 uV (doc/design_review.rst,
+  section 3).
 - channel fits the 5 kHz tone over half its period (15 to 115 us), and bw
   uses seven tones on a 12.5 kHz grid over 80 us.
 - noise is a .noise estimate of the signal path held in one chopper phase by
@@ -163,7 +172,8 @@ given.
   bit instead of 32, with the averager preset to the mean of the last period
   by bench conductances that close over about 30 ns (spice/preset.spice)
   instead of 64 periods of settling. Normal mode presets the averager to the
-  value predicted from the steps before.
+  value predicted from the steps before, and reads both offsets before the
+  +-10 mV steps, whose tail lasts beyond one block (doc/failures.md, 14).
 - startup clamps the amplifier outputs to each rail through 10 Ohm bench
   conductances at 60 and 95 us.
 - delay_line is one ramp shared by both clock edges rather than an even chain

@@ -146,7 +146,8 @@ error.
 
 The cal bench gave 35 to 37 uV at code 12 on every sample and corner, with
 the nominal devices too, while the null-code sweep in normal mode read
--2.45 uV at every code from 8 to 22 on nominal devices. A bench that
+-2.45 uV at every code from 8 to 22 on nominal devices (both with the
+simulator shunt of entry 16). A bench that
 repeated the cal bench's normal-mode steps with three 9 us blocks each
 (typical, nominal devices) showed the cause: the code-12 step followed the
 -10 mV step, and after a 10 mV step the blocks read -371, -37 and -6.5 uV
@@ -166,3 +167,32 @@ so the cause is the one of entry 12. The bench now holds the same step
 bound, 0.2 ns for 4 ns after each CLK and AZ edge. With it the bench
 finished at typical (nominal and three samples), slow and fast, with the
 same offsets at typical as before.
+
+## 16. Channel benches: the simulator shunt moved the offset
+
+The channel fixture carried rshunt=1e10 (100 pS from every node to ground),
+added while runs stopped on time-step failures. It did not cure those
+(entry 12), and it was a bench artefact of its own: the cal bench on nominal
+devices at typical gave -2.567 uV with it and -0.101 uV without it, the
+same commit otherwise (the .ci/run of commit 460c315 and a full
+`signoff run` of that commit with the shunt removed). In that run every
+simulator run finished, the offsets fell from 1.3 to 6.5 uV to 0.15 to
+1.8 uV, and the run took 122 CPU minutes against 135. The fixture no longer
+sets rshunt.
+
+## 17. cal bench: first decision wrong after start-up
+
+The cal bench starts its first trial (code 16) 10 us after the supply ramp.
+In the .ci/run of commit 460c315, 11 of 18 runs split the three decisions
+of that trial, and one (fast, sample 1) kept the bit on a majority of high
+decisions at a CAL output of -79 uV. Printing each decision showed that the
+first decision after start-up is the wrong one: at typical on nominal
+devices it came high at -348 uV of CAL output and the next two low, and the
+same with the trial 20 us after the ramp. With 30 us all three were right at
+typical, but two of three runs at slow (nominal and two samples) still had
+one high decision at -1.5 and -1.9 mV. With the first trial at 10 us and four
+decisions printed, slow gave the first one high in two of three runs and
+every later one right. The first trial now takes four decisions and drops
+the first; the later trials, whose three decisions agreed in every run of
+that .ci/run, keep three. The search logic on the chip takes a majority of
+32 decisions a bit after power-good, where one wrong decision counts once.
