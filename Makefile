@@ -10,7 +10,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GUARD   := build/step_guard.osdi
 
-.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail clean
+.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock clean
 
 all: netlists channel
 
@@ -48,9 +48,10 @@ check: netlists
 # design-review runs outside the sign-off (make -j4 review): null-code sweeps
 # in both modes at the three bridges and in normal mode on three mismatch
 # samples, the doubled pilot, the cal bench at half
-# its reltol, and the output's tail after +-10 mV steps
+# its reltol, the output's tail after +-10 mV steps, and the cal bench with
+# CLK high 5 ns long
 REVIEW := signoff sim review/review.toml null_sweep --corner tt
-review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail
+review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail review-clock
 
 review-cal: netlists
 	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
@@ -74,6 +75,10 @@ review-reltol: netlists
 
 review-tail: netlists
 	signoff sim review/review.toml step_tail --corner tt --out build/review/step_tail
+
+review-clock: netlists
+	signoff sim signoff/catchop.toml cal --corner tt --samples 2 --at rbridge=4.3k \
+	  --at clkhigh=2.505u --out build/review/clock_duty
 
 clean:
 	rm -rf build

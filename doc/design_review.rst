@@ -109,10 +109,11 @@ The findings and their present coverage are listed in the following table.
        50 ns, which the delay code cannot cancel.
      - major
      - CLK high time is specified as 2.5 us +-5 ns in the README port table.
-     - cal bench with ``--at clkhigh=2.505u``: mismatch sample 1 at typical
-       gave 1.65 uV against 0.10 uV at 2.5 us, so the tolerance costs about
-       1.6 uV (``signoff sim signoff/catchop.toml cal --corner tt --samples 2
-       --at clkhigh=2.505u``; sample 2 stopped on a time-step failure).
+     - cal bench with CLK high 2.505 us (make review-clock): mismatch
+       samples 1 and 2 at typical gave +0.90 and +1.01 uV against -1.36
+       and -0.91 uV at 2.5 us in the .ci/run of commit f854a53, so the
+       tolerance moves the offset by about 2 uV; nominal devices gave
+       -0.10 uV at both.
    * - C2
      - With A_n taken as the offset at zero delay, the slope near the null is
        0.073 A_n per code, not 0.038, so blocks within budget could miss
@@ -128,8 +129,12 @@ The findings and their present coverage are listed in the following table.
      - The preamplifier's switched input charge builds an offset on the
        averager that a preset bench hides.
      - major
-     - Not fixed. The cal bench at typical shows a decision threshold of
-       about +0.5 mV at the channel output (a trial at +418 uV decided low).
+     - Not fixed. The cal bench presets the averager before each trial,
+       so the charge has no periods to build up. In the .ci/run of commit
+       f854a53 every counted decision followed the sign of the CAL output,
+       down to 44 uV at the output, except in the first trial of one fast
+       sample, at -81 uV read before the channel had settled
+       (doc/failures.md, 17).
      - Listed in ``signoff/pending`` as comparator_input_charge.
    * - C4
      - The sense of the comparator decision was not defined, so logic and
@@ -145,8 +150,8 @@ The findings and their present coverage are listed in the following table.
 
 The runs below are made by ``make -j4 review`` outside the sign-off, at
 typical on the schematic netlists, and leave their logs in build/review/.
-The figures are from the runs of 2026-12-24 on commit 460c315 with the
-simulator shunt removed from the fixture (doc/failures.md, 16). Null-code
+The figures are from the runs of 2026-12-24 on the benches and cells of
+commit f854a53, which has no simulator shunt (doc/failures.md, 16). Null-code
 sweeps (benches/null_sweep.sp) preset the averager twice at each code and
 read the output over the last 5 us of each 9 us block, referred to the input
 with a gain of 20; ngspice prints the node means to six digits, which
@@ -180,8 +185,12 @@ resolves 0.05 uV at the input.
        printed null codes (11, 12, 14) are sign changes of that scatter.
    * - review-reltol
      - cal bench, nominal devices, 4.3 kOhm, reltol 5e-4
-     - Offset -0.1007 uV, as at 1e-3 in the full run without the shunt;
+     - Offset -0.1007 uV, as at 1e-3 in the .ci/run of commit f854a53;
        found code 14 and gain 25.96 dB in both.
+   * - review-clock
+     - cal bench, CLK high 2.505 us, nominal devices and two mismatch
+       samples
+     - See case C1: the offset moves by about 2 uV on the samples.
    * - review-tail
      - benches/step_tail.sp: normal mode, three blocks a step at codes 14
        and 12 with no input and with +-10 mV
@@ -190,7 +199,8 @@ resolves 0.05 uV at the input.
        offsets before its signal steps (doc/failures.md, 14).
 
 On the kit's mismatch the modulator's spikes hardly depend on the delay in
-normal mode: the residual offset stays under 1 uV at every code and bridge,
-and the CAL search only has to land within a few codes of its null. The CAL null itself does not move with the bridge or the pilot.
-Asymmetry of the drawn modulator, which the layout adds, is not in these
-runs.
+normal mode: the residual offset stays under 1 uV at every code, on nominal
+devices at each bridge and on three samples at 4.3 kOhm, so the CAL search
+only has to land within a few codes of its null. The CAL null itself does
+not move with the bridge or the pilot. Asymmetry of the drawn modulator,
+which the layout adds, is not in these runs.

@@ -67,26 +67,26 @@ demodulator delay is too short, so the search keeps the trial bit.
 
 ## 3. Results
 
-The figures below come from `.ci/run` in a clean clone of commit 460c315 on
+The figures below come from `.ci/run` in a clean clone of commit f854a53 on
 2026-12-24, which runs `signoff run signoff/catchop.toml` whole on the
 schematic netlists (no layout is drawn yet). No row is from the model, which
 is not built. Status "pending" means that the row stands in signoff/pending
-with its reason. Offsets are magnitudes; every one was negative.
+with its reason. Offsets are magnitudes; none was positive.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | tone_typical (channel) | 25 to 27 dB | 25.44 | | | met |
 | tone (channel) | 25 to 27 dB | 25.44 | 25.41 | 25.52 | met |
-| offset_4k3 (cal), 3 samples | <= 20 uV | 3.92, 3.24, 2.72 | 2.73, 2.86, 2.54 | 4.00, 4.12, 3.05 | met |
-| offset_2k (cal), 3 samples | <= 20 uV | 2.16, 2.63, 1.26 | | | met |
-| offset_8k (cal), 3 samples | <= 20 uV | 6.51, 5.89, 5.20 | | | met |
-| offset_code12 (cal), stretch | <= 20 uV | 2.47 | 2.23 | 2.70 | met |
-| offset_stretch (cal), stretch | <= 5 uV | 2.57 | 2.38 | 2.80 | met |
+| offset_4k3 (cal), 3 samples | <= 20 uV | 1.36, 0.91, 0.30 | 0.41, 0.82, 0.30 | 1.20, 1.06, 0.35 | met |
+| offset_2k (cal), 3 samples | <= 20 uV | 1.31, 1.67, 0.15 | | | met |
+| offset_8k (cal), 3 samples | <= 20 uV | 1.77, 1.78, 0.51 | | | met |
+| offset_code12 (cal), stretch | <= 20 uV | 0.05 | 0.10 | 0.05 | met |
+| offset_stretch (cal), stretch | <= 5 uV | 0.10 | 0.10 | 0.00 | met |
 | gain (cal) | 25.5 to 26.5 dB | 25.96 | 25.89 | 26.02 | met |
 | bandwidth (bw) | >= 40 kHz | 87.8 | 78.9 | 96.7 | met |
 | noise (noise, .noise estimate) | <= 30 nV/rtHz | 16.0 | 14.3 | 17.3 | met |
 | supply (supply) | <= 1.2 mA | 0.649 | | | met |
-| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 145.9 | 138.2 | 142.8 | met |
+| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 136.0 | 158.1 | 128.5 | met |
 | amp_pm_dm (amp_loop) | >= 60 deg | 82.4 | 83.1 | 81.7 | met |
 | amp_pm_cm (amp_loop) | >= 45 deg | 73.5 | 79.8 | 66.0 | met |
 | servo_pm (servo_loop) | >= 45 deg | 67.3 | 72.5 | 62.4 | met |
@@ -94,17 +94,17 @@ with its reason. Offsets are magnitudes; every one was negative.
 | cal_time, thd, model_agreement | model | | | | pending, not built |
 | logic_bench, logic_reset, flow rows | logic | | | | pending, not built |
 
-The project adds rows for its blocks, all met in the same run: delay line
+offset_code12, offset_stretch and gain are read on nominal devices. The
+project adds rows for its blocks, all met in the same run: delay line
 monotonic at every corner with a rise-to-fall difference of 0.06 to 0.11 ns
 (delay_line), phase skew of 0.04 to 0.08 ns (phase_gen), and comparator
 offset of 0.49 uV on nominal devices at every corner and -6.3, -2.4 and
 -5.4 uV on three mismatch samples at typical (comparator). The cal runs
 found codes 13 to 14 at typical, 11 to 12 at slow and 16 at fast, and never
-raised SAT. On nominal devices the offset is about 2.5 uV at every code
-(doc/design_review.rst, section 3), so the search lands where the spikes
-leave little; the mismatch samples add up to 4 uV that grows with the
-bridge resistance. At 5 kHz the averager loads the output low-pass, so the
-tone gain is 0.5 dB below the DC gain.
+raised SAT. On nominal devices the normal-mode offset stays within 0.15 uV
+at every code from 8 to 22 (doc/design_review.rst, section 3), so the
+residual comes from mismatch, up to 1.8 uV. At 5 kHz the averager loads the
+output low-pass, so the tone gain is 0.5 dB below the DC gain.
 
 The tone at the output of the channel bench at typical, from that run
 (scripts/plot_tone.py):
@@ -183,10 +183,9 @@ given.
 
 ## 6. Simulation cost
 
-A chopping period of the whole channel costs 9 to 10 s of CPU at typical
-(channel bench, 220 us in 7.4 CPU minutes), about twice the plan's estimate.
-A cal run takes about 9 CPU minutes against the plan's 6, channel and bw 4 to
-8 against 3, because the clock path's edges set the time step. The plan's
-budget for CI (30 minutes on 8 cores) is kept only just: the last full
-sign-off run took 24 minutes of wall time and 187 CPU minutes, and .ci/run
-in a clean clone 27 minutes (206 CPU minutes).
+The .ci/run of commit f854a53 in a clean clone took 14.8 minutes on 8 cores
+and 113 CPU minutes. Summed over that run's simulator runs, from the start to
+the end of each, the 18 cal runs took 74 minutes (about 4.1 each), startup
+8.7, comparator 8.4, channel 6.7 (three corners of 115 us), bw 5.2 and the
+rest 10. On 2 cores the run takes about an hour, within CI's limit of 120
+minutes and the project's budget of 150 CPU minutes.

@@ -147,9 +147,9 @@ error.
 The cal bench gave 35 to 37 uV at code 12 on every sample and corner, with
 the nominal devices too, while the null-code sweep in normal mode read
 -2.45 uV at every code from 8 to 22 on nominal devices (both with the
-simulator shunt of entry 16). A bench that
-repeated the cal bench's normal-mode steps with three 9 us blocks each
-(typical, nominal devices) showed the cause: the code-12 step followed the
+simulator shunt of entry 16). benches/step_tail.sp (make review-tail),
+which repeats the cal bench's normal-mode steps with three 9 us blocks each
+(typical, nominal devices), showed the cause: the code-12 step followed the
 -10 mV step, and after a 10 mV step the blocks read -371, -37 and -6.5 uV
 against -2.45 uV settled, although each block presets the averager. The
 code-12 figure was the second block of that tail. The bench now reads both
