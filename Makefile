@@ -22,7 +22,7 @@ build/%.spice: cells/%.sch
 	$(XSCHEM) -o build $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/$*.xschem.log; rm -f $@; exit 1; }
 
-# bench element that bounds the time step at the delay line's trip
+# bench element that bounds the time step at the trips of the clock path
 $(GUARD): benches/step_guard.va
 	@mkdir -p build
 	openvaf -o $@ $< > build/step_guard.log 2>&1 || { cat build/step_guard.log; exit 1; }
@@ -47,9 +47,8 @@ check: netlists
 
 # design-review runs outside the sign-off (make -j4 review): null-code sweeps
 # in both modes at the three bridges and in normal mode on three mismatch
-# samples, the doubled pilot, the cal bench at half
-# its reltol, the output's tail after +-10 mV steps, and the cal bench with
-# CLK high 5 ns long
+# samples, the doubled pilot, the cal bench at half its reltol, the output's
+# tail after +-10 mV steps, and the cal bench with CLK high 5 ns long
 REVIEW := signoff sim review/review.toml null_sweep --corner tt
 review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail review-clock
 
