@@ -16,7 +16,7 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=12
 .control
 save outp outn
 option reltol=1e-3
-tran 5n 95u 0 20n uic
+tran 5n 95u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata tones.txt v(outp) v(outn)

@@ -54,7 +54,7 @@ while bit > 0.5
   if bit > 8
     let tnow = warmup
     stop when time = $&tnow
-    tran 5n 400u 0 20n uic
+    tran 5n 400u 0 100n uic
     let vd = v(vddd)[length(time)-1]
   else
     alter v.xfix.vc0 dc = $&b0*$&vd

@@ -13,7 +13,7 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=12
 .control
 save outp outn
 option reltol=1e-3
-tran 5n 115u 0 20n uic
+tran 5n 115u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(outp) v(outn)

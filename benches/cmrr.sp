@@ -20,7 +20,7 @@ xfix  sig cm vdd vddd outp outn dec fixture code=12
 .control
 save outp outn
 option reltol=1e-3
-tran 5n 63u 0 20n uic
+tran 5n 63u 0 100n uic
 let out = v(outp) - v(outn)
 meas tran cm_high avg out from=22u to=27u
 meas tran cm_low avg out from=34u to=39u

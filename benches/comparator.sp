@@ -24,14 +24,15 @@ Cref vref 0 10p
 Ibn  vdd  ibn 10u
 
 * ---------------------------------------------------------------------------
-* channel output: output low-pass resistance and its 10 pF load
+* channel output: shaper and output low-pass resistance, their capacitance
+* and the 10 pF load
 * ---------------------------------------------------------------------------
 Vsp  sp  0 {vref+vin/2}
 Vsn  sn  0 {vref-vin/2}
-Rsp  sp  chp 20k
-Rsn  sn  chn 20k
-Cchp chp 0 10p
-Cchn chn 0 10p
+Rsp  sp  chp 56k
+Rsn  sn  chn 56k
+Cchp chp 0 36p
+Cchn chn 0 36p
 
 * ---------------------------------------------------------------------------
 * phases: CLK high decides, AZ is CLK delayed by 100 ns
@@ -59,7 +60,9 @@ NGAZB clk vdd step_azb
 * comparator path
 * ---------------------------------------------------------------------------
 Xavg chp chn avp avn 0 averager
-Xpre avp avn pp pn az azb vref ibn vdd 0 preamp
+Vqp  avp avpi 0
+Vqn  avn avni 0
+Xpre avpi avni pp pn az azb vref ibn vdd 0 preamp
 Xsa  pp pn clk q qb vdd 0 strongarm
 
 * level_down input, estimated
@@ -96,7 +99,7 @@ set bad = 0
 * 1 mV, and every trial starts from the settled state that they give.
 * Node voltages go into variables only as differences from VREF, because a
 * variable keeps six digits.
-save v(xavg.mp) v(xavg.mn) v(avp) v(avn)
+save v(xavg.mp) v(xavg.mn) v(avp) v(avn) i(vqp) i(vqn)
 set probe = 1m
 
 alterparam vin = 0
@@ -115,6 +118,16 @@ set zmp = $&zmp
 set zmn = $&zmn
 set zop = $&zop
 set zon = $&zon
+
+* net differential charge per period into the preamplifier's inputs, over
+* the last ten periods, and the offset that it leaves on the averager,
+* referred to the channel input with the nominal gain of 20
+let iqd = i(vqp) - i(vqn)
+meas tran iq_avg avg iqd from=250u to=300u
+let charge_fc = iq_avg*5u*1e15
+let charge_offset_uv = (v(avp)[last] - v(avn)[last])/20*1e6
+set charge_fc = $&charge_fc
+set charge_offset_uv = $&charge_offset_uv
 destroy all
 
 alterparam vin = $probe
@@ -266,6 +279,9 @@ if $bad = 0
   let idd_ua = -iavg*1e6
   let decide_20uv_ns = $small
   print offset_uv
+  let charge_fc = $charge_fc
+  let charge_offset_uv = $charge_offset_uv
+  print charge_fc charge_offset_uv
   print decide_20uv_ns
   print decide_ns
   print idd_ua

@@ -5,13 +5,16 @@
 * mean of the last period and the output difference is read over one period.
 * Figures are referred to the input with the nominal gain of 20. In CAL mode
 * the peak differential kick at the amplifier input is read too. A linear
-* interpolation between the two codes around the sign change gives the null.
-* pilot_double=1 adds a second pilot capacitor and its balancing twin. The run
+* interpolation between the two codes around the sign change gives the null,
+* and SAT is printed where it lies within one code of either end.
+* pilot_double=1 adds a second pilot capacitor and its balancing twin.
+* spike_cap plants a natural spike: a capacitor from the modulator phase M to
+* one amplifier input, as an unbalanced modulator gate would give. The run
 * uses reltol 1e-3, as the cal bench does.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
-.param rbridge=4.3k cal_mode=0 pilot_double=0
+.param rbridge=4.3k cal_mode=0 pilot_double=0 spike_cap=0
 .param code_first=4 code_last=28 code_step=2
 .csparam code_first={code_first}
 .csparam code_last={code_last}
@@ -23,9 +26,12 @@ VDDD  vddd 0 pwl(0 0 2u {vddd})
 VSIG  sig 0 0
 xfix  sig 0 vdd vddd outp outn dec fixture code={code_first} cal={cal_mode} rbridge={rbridge}
 
-* second pilot and its twin, each the 70 fF of the cell's 6.8 um cap_cmim
-CPIL2 xfix.xdut.ap xfix.xdut.pil {pilot_double*70f}
-CBAL2 xfix.xdut.an 0 {pilot_double*70f}
+* second pilot and its twin, each the 33 fF of the cell's 4.7 um cap_cmim
+CPIL2 xfix.xdut.ap xfix.xdut.pil {pilot_double*33f}
+CBAL2 xfix.xdut.an 0 {pilot_double*33f}
+
+* planted natural spike
+CSPK  xfix.xdut.m xfix.xdut.ap {spike_cap}
 
 .include $ROOT/spice/preset.spice
 
@@ -34,7 +40,7 @@ save outp outn vddd xfix.xdut.ap xfix.xdut.an
 option reltol=1e-3
 let tnow = 10u
 stop when time = $&tnow
-tran 5n 500u 0 20n uic
+tran 5n 500u 0 100n uic
 let vd = v(vddd)[length(time)-1]
 meas tran meanp avg v(outp) from=5u to=10u
 meas tran meann avg v(outn) from=5u to=10u
@@ -105,6 +111,14 @@ while code < code_last + 0.5
   let code = code + code_step
 end
 let span_uv = high_uv - low_uv
-print null_code slope_uv span_uv kick_mv
+
+* SAT as the search would raise it, and the distance from the nearer end;
+* a sweep with no sign change counts as SAT
+let sat = (null_code lt 1) + (null_code gt 30)
+let end_margin = 31 - null_code
+if null_code < end_margin
+  let end_margin = null_code
+end
+print null_code slope_uv span_uv kick_mv sat end_margin
 .endc
 .end

@@ -25,7 +25,7 @@ BCH2  xfix.xdut.aon vdd i = v(xfix.xdut.aon, vdd)*0.1*v(clamp_high)
 .control
 save xfix.inp xfix.inn xfix.xdut.vref xfix.xdut.aop xfix.xdut.aon outp outn
 option reltol=1e-3
-tran 5n 130u 0 20n uic
+tran 5n 130u 0 100n uic
 let servo = (v(xfix.inp) + v(xfix.inn))/2 - v(xfix.xdut.vref)
 let amp = (v(xfix.xdut.aop) + v(xfix.xdut.aon))/2 - v(xfix.xdut.vref)
 let output = (v(outp) + v(outn))/2 - v(xfix.xdut.vref)

@@ -27,7 +27,7 @@ save outp outn dec vddd
 option reltol=1e-3
 let tnow = 10u
 stop when time = $&tnow
-tran 5n 400u 0 20n uic
+tran 5n 400u 0 100n uic
 let vd = v(vddd)[length(time)-1]
 meas tran meanp avg v(outp) from=5u to=10u
 meas tran meann avg v(outn) from=5u to=10u

@@ -15,7 +15,7 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=12
 .control
 save i(vdd) i(vddd) i(v.xfix.vbrt) outp xfix.xdut.vap
 option reltol=1e-3
-tran 5n 30u 0 20n uic
+tran 5n 30u 0 100n uic
 meas tran ivdd avg i(vdd) from=20u to=30u
 meas tran ivddd avg i(vddd) from=20u to=30u
 meas tran ibridge avg i(v.xfix.vbrt) from=20u to=30u

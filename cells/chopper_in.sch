@@ -147,27 +147,27 @@ C {lab_pin.sym} 480 1150 0 0 {name=l62 lab=CALB}
 C {lab_pin.sym} 520 1180 0 1 {name=l63 lab=RC2}
 C {lab_pin.sym} 520 1150 0 1 {name=l64 lab=VDD}
 T {PMOS twice as wide for equal Ron} 550 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 1000 0 0 {name=R1 w=2e-6 l=24.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1000 0 0 {name=R1 w=2e-6 l=38.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 970 0 0 {name=l65 lab=BP}
 C {lab_pin.sym} 1000 1030 0 0 {name=l66 lab=RC1}
-T {R_cal 3.2 kOhm: DM source pole in CAL equals the 4.3 kOhm bridge's} 1030 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 1150 0 0 {name=R2 w=2e-6 l=24.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R_cal 5 kOhm: CAL null 0.5 to 0.9 code after the 4.3 kOhm normal null} 1030 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1150 0 0 {name=R2 w=2e-6 l=38.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1120 0 0 {name=l67 lab=BP}
 C {lab_pin.sym} 1000 1180 0 0 {name=l68 lab=RC2}
 T {R_cal, as R1} 1030 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l69 lab=AP}
 C {lab_pin.sym} 1000 30 0 0 {name=l70 lab=PIL}
-T {pilot, 70 fF for a 250 uV span} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 150 0 0 {name=C2 model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
+T {pilot, 33 fF for a span over 250 uV} 1030 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 150 0 0 {name=C2 model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 120 0 0 {name=l71 lab=AN}
 C {lab_pin.sym} 1000 180 0 0 {name=l72 lab=VSS}
 T {static twin of C1} 1030 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C3 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l73 lab=AP}
 C {lab_pin.sym} 1000 330 0 0 {name=l74 lab=VSS}
-T {4 pF holds the pilot kick under 50 mV} 1030 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 450 0 0 {name=C4 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {1 pF holds the pilot kick under 50 mV; more moves the null with the bridge} 1030 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 450 0 0 {name=C4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 420 0 0 {name=l75 lab=AN}
 C {lab_pin.sym} 1000 480 0 0 {name=l76 lab=VSS}
 T {as C3} 1030 440 0 0 0.2 0.2 {}

@@ -20,18 +20,19 @@ def gate(name, a, b, on, off, note):
 def averager():
     loads = [("MP", "2f"), ("MN", "2f"), ("OUTP", "3f"), ("OUTN", "3f")]
     rows = []
-    for side, (entry, middle, out, first) in enumerate([("INP", "MP", "OUTP", 1), ("INN", "MN", "OUTN", 4)]):
+    for side, (entry, middle, out, first) in enumerate([("INP", "MP", "OUTP", 1), ("INN", "MN", "OUTN", 3)]):
         rows.append([
-            resistor("R%d" % (1 + 2 * side), entry, middle, 63.28, "0.95 MOhm, first pole", bends=9),
-            mim("C%d" % first, middle, "VSS", 103.3, "16 pF, half of first pole"),
-            mim("C%d" % (first + 1), middle, "VSS", 103.3, "16 pF, half of first pole"),
-            resistor("R%d" % (2 + 2 * side), middle, out, 127.58, "3.8 MOhm, second pole, light load on first",
-                     bends=19),
-            mim("C%d" % (first + 2), out, "VSS", 73.0, "8 pF, second pole, kT/C 23 uV")])
+            resistor("R%d" % (1 + 2 * side), entry, middle, 63.5, "5.5 MOhm, first pole, light load on outlpf",
+                     bends=59),
+            mim("C%d" % first, middle, "VSS", 44.7, "3 pF, first pole"),
+            resistor("R%d" % (2 + 2 * side), middle, out, 127.7, "4.2 MOhm, second pole", bends=22),
+            mim("C%d" % (first + 1), out, "VSS", 51.6, "4 pF, second pole, kT/C 32 uV")])
     rows.append(wires(loads))
     draw("cells/averager.sch", "averager.sch   two-pole rhigh and cap_cmim averager",
-         "Typed out by cells/comparator_sch.py, edit that script. Sections of 0.95 MOhm with 32 pF\n"
-         "and 3.8 MOhm with 8 pF, natural frequency 5 kHz. It ends on the preamplifier's gates.\n"
+         "Typed out by cells/comparator_sch.py, edit that script. Sections of 5.5 MOhm with 3 pF\n"
+         "and 4.2 MOhm with 4 pF, poles near 3.2 and 29 kHz. The first resistor is large so that\n"
+         "the averager loads the 44 kOhm output low-pass by under 2% up to 40 kHz. It ends on the\n"
+         "preamplifier's gates.\n"
          + wire_note(loads) + " Every net holds pF of cap_cmim, so they stay small.",
          [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("iopin", "VSS")], rows)
 

@@ -40,15 +40,15 @@ def chopper_in():
     # calibration branches
     gate(sheet, "7", 100, 1000, "RC1", "MIP", "CAL", "CALB", 20, 4, "CAL switch, its Ron is part of R_cal")
     gate(sheet, "8", 100, 1150, "RC2", "MIN", "CAL", "CALB", 20, 4, "CAL switch, as MN7")
-    sheet.resistor("rppd", "R1", 1000, 1000, "BP", "RC1", "2e-6", "24.4e-6",
-                   "R_cal 3.2 kOhm: DM source pole in CAL equals the 4.3 kOhm bridge's")
-    sheet.resistor("rppd", "R2", 1000, 1150, "BP", "RC2", "2e-6", "24.4e-6", "R_cal, as R1")
+    sheet.resistor("rppd", "R1", 1000, 1000, "BP", "RC1", "2e-6", "38.8e-6",
+                   "R_cal 5 kOhm: CAL null 0.5 to 0.9 code after the 4.3 kOhm normal null")
+    sheet.resistor("rppd", "R2", 1000, 1150, "BP", "RC2", "2e-6", "38.8e-6", "R_cal, as R1")
 
     # pilot and input capacitance
-    sheet.mim("C1", 1000, 0, "AP", "PIL", "6.8e-6", "pilot, 70 fF for a 250 uV span")
-    sheet.mim("C2", 1000, 150, "AN", "VSS", "6.8e-6", "static twin of C1")
-    sheet.mim("C3", 1000, 300, "AP", "VSS", "52e-6", "4 pF holds the pilot kick under 50 mV")
-    sheet.mim("C4", 1000, 450, "AN", "VSS", "52e-6", "as C3")
+    sheet.mim("C1", 1000, 0, "AP", "PIL", "4.7e-6", "pilot, 33 fF for a span over 250 uV")
+    sheet.mim("C2", 1000, 150, "AN", "VSS", "4.7e-6", "static twin of C1")
+    sheet.mim("C3", 1000, 300, "AP", "VSS", "25.8e-6", "1 pF holds the pilot kick under 50 mV; more moves the null with the bridge")
+    sheet.mim("C4", 1000, 450, "AN", "VSS", "25.8e-6", "as C3")
     for index, (net, value) in enumerate(CHOPPER_IN_LOADS, 1):
         sheet.wire_load("Cw%d" % index, 1400 + 150 * index, 0, net, value)
     sheet.write("cells/chopper_in.sch")

@@ -81,10 +81,10 @@ NSTP2 xdut.xdelay.h4 VDD  step_steep
 .model step_steep step_guard low=0.35 high=0.65 bound={bound_steep}
 .ends fixture
 
-.ic v(xfix.xdut.xavg.mp)={0.591*vdd} v(xfix.xdut.xavg.xc1.1)={0.591*vdd} v(xfix.xdut.xavg.xc2.1)={0.591*vdd}
-+ v(xfix.xdut.vap)={0.591*vdd} v(xfix.xdut.xavg.xc3.1)={0.591*vdd}
-+ v(xfix.xdut.xavg.mn)={0.591*vdd} v(xfix.xdut.xavg.xc4.1)={0.591*vdd} v(xfix.xdut.xavg.xc5.1)={0.591*vdd}
-+ v(xfix.xdut.van)={0.591*vdd} v(xfix.xdut.xavg.xc6.1)={0.591*vdd}
+.ic v(xfix.xdut.xavg.mp)={0.591*vdd} v(xfix.xdut.xavg.xc1.1)={0.591*vdd}
++ v(xfix.xdut.vap)={0.591*vdd} v(xfix.xdut.xavg.xc2.1)={0.591*vdd}
++ v(xfix.xdut.xavg.mn)={0.591*vdd} v(xfix.xdut.xavg.xc3.1)={0.591*vdd}
++ v(xfix.xdut.van)={0.591*vdd} v(xfix.xdut.xavg.xc4.1)={0.591*vdd}
 + v(outp)={0.591*vdd} v(xfix.xdut.xlpf.xc1.1)={0.591*vdd}
 + v(outn)={0.591*vdd} v(xfix.xdut.xlpf.xc2.1)={0.591*vdd}
 

@@ -84,11 +84,17 @@ the time step. The benches are over the plan's CPU budget by this factor.
 
 ## 11. Channel: the averager loads the output low-pass
 
-The averager's first resistor (0.95 MOhm) hangs on the 88 kOhm output
-low-pass, so above a few kHz the channel gain drops by about 8% (0.7 dB):
-the 5 kHz tone gain is 25.5 dB against a DC gain of 26.0 dB at typical. It
-is not fixed yet. A larger first averager resistor, with the capacitors
-swapped between the two poles, would cut the loss to about 2%.
+The averager's first resistor (0.95 MOhm) hung on the 88 kOhm output
+low-pass, so above a few kHz the channel gain dropped by about 8% (0.7 dB):
+the 5 kHz tone gain was 25.4 dB against a DC gain of 26.0 dB at typical. The
+output low-pass is now 44 kOhm with 26 pF, the same pole with the 10 pF load,
+and the averager starts with 5.5 MOhm and 3 pF, then 4.2 MOhm and 4 pF. The
+avg_load bench gives a worst drop of 0.97, 0.75 and 1.27% from 1 to 40 kHz
+at typical, slow and fast (`signoff sim ... avg_load`), and the channel bench
+at typical gives 25.93 dB. The larger averager resistance lets the
+preamplifier's input charge leave more offset on the averager: 2.7 uV at
+most referred to the channel input, on six mismatch samples at typical
+(comparator bench, charge_offset_uv).
 
 ## 12. Whole channel: time step too small
 
