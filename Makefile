@@ -10,9 +10,9 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GUARD   := build/step_guard.osdi
 
-.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock clean
+.PHONY: all netlists schematics channel check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock review-spike crossings layouts rules clean
 
-all: netlists channel
+all: netlists layouts channel
 
 netlists: $(NETLIST) $(GUARD)
 
@@ -34,13 +34,32 @@ schematics:
 	python3 cells/comparator_sch.py
 	python3 cells/clock_sch.py
 
-channel: netlists
+channel: netlists layouts
 	signoff sim signoff/catchop.toml channel --corner tt
 
-# the test command: script tests, then every sign-off configuration, whole
-check: netlists
+# drawn blocks: Magic scripts, resistor markers, LVS netlists, pictures
+include layout/amp.mk
+include layout/chopper_in.mk
+LAYOUTS := build/layout/amp.gds build/layout/chopper_in.gds
+layouts: layout-amp layout-chopper_in build/layout/amp_merged.spice build/layout/chopper_in_merged.spice
+
+# channel netlists of the drawn blocks: Magic's capacitance-only extraction
+# with the fingers of each transistor merged, which as drawn cost seven to
+# thirteen times the devices
+build/layout/%_merged.spice: build/layout/%.gds build/layout/%.spice layout/extract.toml scripts/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# LU.b and wide-metal spacing on the drawn blocks, measured by the project
+rules: layouts
+	python3 scripts/layout_rules.py $(LAYOUTS)
+
+# the test command: script tests, the layout rules, then every sign-off
+# configuration, whole
+check: netlists layouts
 	python3 -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	status=0; python3 scripts/layout_rules.py $(LAYOUTS) || status=1; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -48,36 +67,69 @@ check: netlists
 # design-review runs outside the sign-off (make -j4 review): null-code sweeps
 # in both modes at the three bridges and in normal mode on three mismatch
 # samples, the doubled pilot, the cal bench at half its reltol, the output's
-# tail after +-10 mV steps, and the cal bench with CLK high 5 ns long
+# tail after +-10 mV steps, the cal bench with CLK high 5 ns long, and the
+# sweeps with a planted spike at every corner
 REVIEW := signoff sim review/review.toml null_sweep --corner tt
-review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail review-clock
+review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail review-clock review-spike
 
-review-cal: netlists
+review-cal: netlists layouts
 	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
 	  --at rbridge=2k,4.3k,8k --out build/review/cal_null
 
-review-normal: netlists
+review-normal: netlists layouts
 	$(REVIEW) --at cal_mode=0 --at code_first=8 --at code_last=22 --at code_step=2 \
 	  --at rbridge=2k,4.3k,8k --out build/review/normal_null
 
-review-mismatch: netlists
+review-mismatch: netlists layouts
 	$(REVIEW) --at cal_mode=0 --at code_first=8 --at code_last=22 --at code_step=2 \
 	  --samples 3 --seed 1 --out build/review/normal_null_mismatch
 
-review-pilot: netlists
+review-pilot: netlists layouts
 	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
 	  --at pilot_double=1 --out build/review/pilot_double
 
-review-reltol: netlists
+review-reltol: netlists layouts
 	signoff sim signoff/catchop.toml cal --corner tt --samples 0 --at cal_reltol=5e-4 \
 	  --out build/review/half_reltol
 
-review-tail: netlists
+review-tail: netlists layouts
 	signoff sim review/review.toml step_tail --corner tt --out build/review/step_tail
 
-review-clock: netlists
+review-clock: netlists layouts
 	signoff sim signoff/catchop.toml cal --corner tt --samples 2 --at rbridge=4.3k \
 	  --at clkhigh=2.505u --out build/review/clock_duty
+
+# null-code sweeps with a planted natural spike of 20 fF from M to AP, in
+# normal mode at the three bridges, and in CAL mode with and without it, at
+# every corner
+SWEEP := --at code_first=2 --at code_last=29 --at code_step=3
+review-spike: netlists layouts
+	for corner in tt slow fast; do \
+	  signoff sim review/review.toml null_sweep --corner $$corner --at cal_mode=0 $(SWEEP) --at spike_cap=20f \
+	    --at rbridge=2k,4.3k,8k --out build/review/spike_normal_$$corner || exit 1; \
+	  signoff sim review/review.toml null_sweep --corner $$corner --at cal_mode=1 $(SWEEP) --at spike_cap=0,20f \
+	    --at rbridge=4.3k --out build/review/spike_cal_$$corner || exit 1; \
+	done
+
+# each block's shortest bench, and the spike sweeps, once at the corners
+# where the specification's ranges cross (make -j4 crossings)
+CROSS_CORNERS := slow_cold_high fast_hot_low slow_bcs fast_wcs
+CROSS_BENCHES := amp_loop servo_loop startup delay_line phase_gen comparator supply
+CROSS_RUNS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),cross-$(b)@$(c)) \
+                   cross-normal@$(c) cross-cal@$(c))
+crossings: $(CROSS_RUNS)
+
+cross-normal@%: netlists layouts
+	signoff sim review/crossings.toml null_sweep --corner $* --at cal_mode=0 $(SWEEP) --at spike_cap=20f \
+	  --at rbridge=2k,4.3k,8k --out build/crossings/normal@$*
+
+cross-cal@%: netlists layouts
+	signoff sim review/crossings.toml null_sweep --corner $* --at cal_mode=1 $(SWEEP) --at spike_cap=0,20f \
+	  --at rbridge=4.3k --out build/crossings/cal@$*
+
+cross-%: netlists layouts
+	signoff sim review/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
+	  --out build/crossings/$*
 
 clean:
 	rm -rf build

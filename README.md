@@ -33,17 +33,17 @@ out by the scripts beside them (`make schematics`).
 |---|---|
 | bias | mirrors IBIAS into 10 uA references for the amplifier, servo and preamplifier |
 | servo | 100 uA bridge feed, common-mode sense on split gates, bottom sink, VREF divider |
-| chopper_in | four modulator gates, static bridge switches, R_cal branches, 70 fF pilot, 4 pF input capacitors |
-| amp | two-stage Miller DDA, CMFB on the whole first-stage load, rppd divider (1 + Rf/Rg = 21.2) |
+| chopper_in | four modulator gates, static bridge switches, R_cal branches, 33 fF pilot, 1 pF input capacitors (drawn) |
+| amp | two-stage Miller DDA, CMFB on the whole first-stage load, rppd divider (1 + Rf/Rg = 21.2) (drawn) |
 | shaper | 12 kOhm and 5 pF per side, 60 ns |
 | chopper_out | four demodulator gates |
-| outlpf | 88 kOhm and 8 pF per side, with the 10 pF load about 100 kHz |
+| outlpf | 44 kOhm and 26 pF per side, with the 10 pF load about 100 kHz |
 | delay_line | one ramp reset on each clock edge, current from VDD over rppd, five binary cap_cmim loads |
 | phase_gen | modulator, demodulator, comparator and auto-zero phases, pilot drive |
 | level_up | VDDD to VDD shifter for CLK, under 0.5 ns of duty distortion |
 | level_static | VDDD to VDD shifter for CAL and CODE |
 | level_down | VDD to VDDD shifter for DEC |
-| averager | two rhigh and cap_cmim poles per side, 5 kHz |
+| averager | 5.5 MOhm with 3 pF, then 4.2 MOhm with 4 pF per side (rhigh, cap_cmim), poles near 3.2 and 29 kHz |
 | preamp | two resistor-loaded stages, auto-zero with output offset storage |
 | strongarm | StrongARM latch with a set-reset latch |
 
