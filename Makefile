@@ -38,10 +38,9 @@ channel: netlists layouts
 	signoff sim signoff/catchop.toml channel --corner tt
 
 # drawn blocks: Magic scripts, resistor markers, LVS netlists, pictures
-include layout/amp.mk
-include layout/chopper_in.mk
+include layout/blocks.mk
 LAYOUTS := build/layout/amp.gds build/layout/chopper_in.gds
-layouts: layout-amp layout-chopper_in build/layout/amp_merged.spice build/layout/chopper_in_merged.spice
+layouts: drawn build/layout/amp_merged.spice build/layout/chopper_in_merged.spice
 
 # channel netlists of the drawn blocks: Magic's capacitance-only extraction
 # with the fingers of each transistor merged, which as drawn cost seven to

@@ -129,13 +129,15 @@ The findings and their present coverage are listed in the following table.
      - The preamplifier's switched input charge builds an offset on the
        averager that a preset bench hides.
      - major
-     - Not fixed. The cal bench presets the averager before each trial,
-       so the charge has no periods to build up. In the .ci/run of commit
-       f854a53 every counted decision followed the sign of the CAL output,
-       down to 44 uV at the output, except in the first trial of one fast
-       sample, at -81 uV read before the channel had settled
-       (doc/failures.md, 17).
-     - Listed in ``signoff/pending`` as comparator_input_charge.
+     - Measured. The comparator bench settles the averager for 300 us with
+       the charge and integrates the preamplifier's input currents over
+       the last ten periods. The net differential charge was 0.002 to
+       0.021 fC a period on six mismatch samples at typical, and the offset
+       that it leaves on the settled averager 0.3 to 2.7 uV referred to
+       the channel input. The cal bench still presets the averager, so its
+       decisions leave out this offset, which the row bounds.
+     - comparator_charge row, within +-10 uV at typical with three
+       samples.
    * - C4
      - The sense of the comparator decision was not defined, so logic and
        transistors could disagree.
@@ -144,9 +146,72 @@ The findings and their present coverage are listed in the following table.
        sits on AP and is driven by M in CAL.
      - cal bench uses this sense. The cosimulation with the search logic is
        not built (``signoff/pending``).
+   * - 11
+     - ngspice stopped 7 of 10 cal runs and 8 of 39 runs of a full sign-off
+       run with "timestep too small", most within 10 ns of the delay
+       line's output edge or on a clock edge.
+     - blocker
+     - The kit's MOS models run through OSDI, with no voltage limiting, and
+       a retry starts from the rejected iterate (doc/failures.md, 12, 13
+       and 15). Time-step bounds at the trips of the clock path, a real
+       edge on every bench step, ramped preset conductances, the delay
+       line's keeper through rhigh, one driver for each level_up output,
+       wire loads on every net, and no simulator shunt.
+     - Every run of the .ci/run finished; the cal bench at eight further
+       seeds per corner (section 3).
+   * - 12
+     - The search returns the code just below the CAL null, and the CAL
+       null lay up to 2 codes off the normal-mode null at 2 and 8 kOhm.
+     - major
+     - Partly fixed. The normal-mode null moves with the bridge because a
+       spike decays through the bridge's source resistance and about 8 pF
+       on each input node. The input capacitors went from 4 pF to 1 pF,
+       the pilot from 70 to 33 fF and R_cal from 3.2 to 5 kOhm, which
+       narrowed the spread of the null from 6.3 to 4.4 codes at typical
+       and puts the CAL null 0.6 to 1.0 codes after the 4.3 kOhm null. At
+       2 and 8 kOhm the returned code lies 1.3 to 3.1 codes from the null
+       against the 2 codes asked. Three attempts are recorded in
+       section 3; a spread under 4 codes needs less than the 3 pF bridge
+       node and the switches leave, so this stays open and the residual
+       at 2 and 8 kOhm is read by the offset rows.
+     - review-spike at every corner and crossings (sections 3 and 4);
+       offset_2k and offset_8k rows.
+   * - 13
+     - The sign-off run cost 206 CPU minutes, over half of a 2-core CI
+       machine's 120 minutes before the layout, model and faults.
+     - blocker
+     - 100 ns step limit in the channel benches, and the drawn blocks'
+       fingers merged in their extracted netlists (doc/failures.md, 18).
+     - CPU minutes of each bench in the README, section 6.
+   * - 14
+     - A model fitted to the channel's own offsets would pass the agreement
+       row whatever its spike term.
+     - major
+     - The model is not built yet. Its parameters are to come from block
+       runs only.
+     - Listed in ``signoff/pending`` (model, fault_circuit_model).
+   * - 15
+     - The averager loaded the output low-pass by 8% at 5 kHz, and the
+       cmrr bench had no mismatch.
+     - minor
+     - Output low-pass 44 kOhm with 26 pF, averager input 5.5 MOhm
+       (doc/failures.md, 11). A CMRR stretch row with three mismatch
+       samples at typical.
+     - averager_load row (1.3% at most); cmrr_mismatch stretch row.
+   * - L1
+     - In the drawn modulator the M track lies next to MIN, so it couples
+       19.7 fF into MIN against 10.4 fF into MIP, a spike source of about
+       9 fF like the one planted in review-spike.
+     - minor
+     - Not fixed. The channel simulates the extracted modulator, so the
+       offset rows include it.
+     - offset rows on the extracted netlists.
 
 3. Review runs
 ==============
+
+3.1 First channel
+-----------------
 
 The runs below are made by ``make -j4 review`` outside the sign-off, at
 typical on the schematic netlists, and leave their logs in build/review/.
@@ -204,3 +269,165 @@ devices at each bridge and on three samples at 4.3 kOhm, so the CAL search
 only has to land within a few codes of its null. The CAL null itself does
 not move with the bridge or the pilot. Asymmetry of the drawn modulator,
 which the layout adds, is not in these runs.
+
+3.2 After the corners and the layout
+------------------------------------
+
+The runs below were made on commit 76a52b5 (averager, modulator and
+layout changes of findings 12 and 15), with the amplifier and the
+modulator as extracted layouts with merged fingers, unless the table says
+otherwise. review-spike plants a natural spike, a 20 fF capacitor from the
+modulator phase M to AP (benches/null_sweep.sp, spike_cap), so that the
+normal-mode offset has a null to find; the kit's mismatch alone leaves the
+offset flat within 1 uV over the codes (section 3.1). The returned code is
+the integer part of the CAL null, as the search returns the code just below
+it.
+
+The null positions of review-spike are listed in the following table (codes;
+CAL without the planted spike, the distance of the returned code from each
+normal-mode null in parentheses). This run had the modulator as a schematic
+with its new sizes and the amplifier extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 24 24
+
+   * - Corner
+     - CAL null, returned
+     - 2 kOhm
+     - 4.3 kOhm
+     - 8 kOhm
+   * - tt
+     - 12.22, 12
+     - 9.64 (+2.36)
+     - 11.33 (+0.67)
+     - 14.08 (-2.08)
+   * - slow
+     - 10.28, 10
+     - 7.86 (+2.14)
+     - 9.24 (+0.76)
+     - 11.32 (-1.32)
+   * - fast
+     - 14.11, 14
+     - 11.32 (+2.68)
+     - 13.56 (+0.44)
+     - 17.10 (-3.10)
+
+The CAL sweep without the spike gave a pilot span over codes 2 to 29 of
+323, 378 and 265 uV and a peak kick of 33.1, 32.1 and 33.6 mV at typical,
+slow and fast (the plan asks at least 250 uV and under 50 mV). In normal
+mode the planted spike moved the offset by 38 to 40 uV over codes 2 to 29
+at 2 kOhm and by 131 to 143 uV at 8 kOhm.
+
+The attempts on finding 12 were the following, each with the same planted
+spike at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Attempt
+     - Modulator
+     - Result
+   * - 1
+     - 4 pF input capacitors, 70 fF pilot, R_cal rppd 24.4 um
+     - CAL null 13.03 with the spike; normal nulls 10.33, 12.81 and 16.62
+       at 2, 4.3 and 8 kOhm, a spread of 6.3 codes; kick 45 mV with the
+       spike.
+   * - 2
+     - 1 pF, 33 fF, R_cal 38.8 um (kept)
+     - CAL null 12.03 (12.22 on the extracted amplifier); normal nulls
+       9.59, 11.21 and 13.92, a spread of 4.3 codes; span 319 uV, kick
+       34.4 mV.
+   * - 3
+     - 1 pF, 33 fF, R_cal 44 um
+     - CAL null 12.52, 10.55 and 14.42 at typical, slow and fast, 1.0 to
+       1.4 codes after the 4.3 kOhm null, so R_cal went back to 38.8 um.
+
+The spread follows the change of the bridge's source resistance times the
+capacitance on each input node. Taking the input capacitor from 4 to 1 pF
+cut the spread by 31%, which puts about 5.7 pF elsewhere on the node (the
+bench's 3 pF bridge node, the switches and the amplifier's gates). Without
+any input capacitor the spread would still be about 3.7 codes, and the pilot
+kick would pass 50 mV unless the pilot, and with it the span, shrank below
+the 250 uV that the search needs. Within 2 codes at 2 and 8 kOhm is
+therefore out of reach of this modulator.
+
+
+4. Crossings
+============
+
+``make -j4 crossings`` runs each block's shortest bench once at the four
+corners where the specification's ranges cross (review/crossings.toml),
+outside the sign-off, with the amplifier and the modulator extracted. The
+figures below are from that run on commit 76a52b5. Every row that these
+benches carry was met at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure (bench)
+     - ss, -40 C, 3.6 V
+     - ff, 85 C, 3.0 V
+     - ss MOS, bcs passives, -40 C, 3.0 V
+     - ff MOS, wcs passives, 85 C, 3.6 V
+   * - DM / CM margin, deg (amp_loop)
+     - 81.9 / 77.6
+     - 80.6 / 62.2
+     - 80.3 / 66.5
+     - 82.0 / 73.9
+   * - servo margin, deg (servo_loop)
+     - 81.2
+     - 69.5
+     - 71.8
+     - 78.3
+   * - start-up, us (startup)
+     - 57.5
+     - 57.8
+     - 57.5
+     - 57.9
+   * - delay at code 0, 12, 31, ns (delay_line)
+     - 49.8, 120.5, 231.9
+     - 53.8, 102.2, 178.3
+     - 47.2, 99.7, 182.4
+     - 54.9, 120.9, 224.8
+   * - phase skew M / D, ns (phase_gen)
+     - 0.06 / 0.06
+     - 0.05 / 0.06
+     - 0.08 / 0.08
+     - 0.04 / 0.04
+   * - comparator offset, uV, nominal (comparator)
+     - 0.49
+     - 0.49
+     - 0.49
+     - 0.49
+   * - supply current, mA (supply)
+     - 0.650
+     - 0.650
+     - 0.640
+     - 0.657
+   * - CAL null, returned code (null_sweep)
+     - 11.92, 11
+     - 12.18, 12
+     - 10.46, 10
+     - 14.08, 14
+   * - normal nulls at 2, 4.3, 8 kOhm (null_sweep, 20 fF spike)
+     - 9.32, 10.73, 13.11
+     - 9.41, 11.42, 14.75
+     - 7.90, 9.80, 12.73
+     - 11.18, 12.82, 15.40
+   * - pilot span, uV / kick, mV (null_sweep)
+     - 441 / 42.9
+     - 223 / 32.1
+     - 245 / 33.2
+     - 415 / 42.7
+
+Every null lies at least 7.9 codes from either end of the delay line, and
+no sweep raised SAT. Two cases miss a figure of the plan that no row
+carries: the pilot span falls to 223 and 245 uV at fast and hot at 3.0 V
+and at slow MOS with bcs passives, against the 250 uV asked, and at fast
+MOS with wcs passives the returned code lies 1.18 codes from the 4.3 kOhm
+null. In the ss, -40 C, 3.6 V case two sweeps ran into the bench's
+30-minute limit on a crowded machine after 9 of their 10 codes; their nulls
+come from those 9 codes.

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # chopper_in.tcl   Magic layout of the input modulator
 # ---------------------------------------------------------------------------
-# Run from the project root by layout/chopper_in.mk. Devices come from the
+# Run from the project root by layout/blocks.mk. Devices come from the
 # kit's generators and are flattened into chopper_in, wires are painted.
 # Units are um, the block's axis is x = 0: AP is built on the left, AN on
 # the right, each device mirrored across.

@@ -202,3 +202,19 @@ every later one right. The first trial now takes four decisions and drops
 the first; the later trials, whose three decisions agreed in every run of
 that .ci/run, keep three. The search logic on the chip takes a majority of
 32 decisions a bit after power-good, where one wrong decision counts once.
+
+## 18. Channel: extracted blocks cost half again the CPU
+
+Magic writes every finger of a drawn transistor as its own device: the drawn
+amplifier came out with 145 transistors against 21 in the schematic, and the
+input modulator with 216 against 16. With the extracted amplifier alone, the
+channel bench at typical took 207 s of CPU against 137 s on the schematic,
+which would have put the cal runs far over their share. scripts/merge_fingers.py
+now joins fingers that share gate, bulk, length and the pair of source and
+drain nets into one device with ng fingers, sums their widths and junction
+areas per net, drops the shorted dummies and keeps every extracted
+capacitor. The channel simulates that netlist (layout/extract.toml, then
+the merge). The 5 kHz tone gain was 25.9384 dB with the fingers apart and
+25.9386 dB merged, and a 25 us channel run took 34.5 s with both blocks
+extracted and merged against 35.1 s on the schematics (typical, one thread,
+quiet machine).
