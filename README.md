@@ -115,19 +115,27 @@ The tone at the output of the channel bench at typical, from that run
 
 Two commands are used:
 
-    make          # netlists every leaf cell into build/ and runs the channel at typical
-    make check    # script tests, then `signoff run` on every configuration in signoff/
+    make          # netlists every leaf cell, draws the amp and chopper_in layouts, runs the channel at typical
+    make check    # script tests, the layout rules, then `signoff run` on every configuration in signoff/
 
 `make check` is what CI runs (.ci/run installs its packages first). It needs
-the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with OSDI, OpenVAF, Python 3 with
-numpy and scipy, and `signoff`, the sign-off command of this machine. The
-project does not write or wrap the checks that `signoff` makes. Only its last
-line `SIGNOFF PASS` means that catchop is signed off; `SIGNOFF OPEN` means
-that everything that failed stands in signoff/pending with its reason.
+the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with OSDI, OpenVAF,
+Magic, Python 3 with numpy, scipy and the klayout module, and `signoff`, the
+sign-off command of this machine. The project does not write or wrap the
+checks that `signoff` makes. Only its last line `SIGNOFF PASS` means that
+catchop is signed off; `SIGNOFF OPEN` means that everything that failed
+stands in signoff/pending with its reason. The configurations are
+signoff/catchop.toml (kind models, the whole channel), signoff/amp.toml and
+signoff/chopper_in.toml (kind analog, the drawn blocks with DRC, LVS and
+extraction). `make rules` measures LU.b and the wide-metal spacing rules on
+both layouts with the project's own scripts/layout_rules.py, which
+`make check` runs too.
+
 While designing, one bench runs at one corner with
 `signoff sim signoff/catchop.toml BENCH --corner tt`. `make -j4 review`
-makes the design-review runs of doc/design_review.rst (section 3), outside
-the sign-off, into build/review/.
+makes the design-review runs of doc/design_review.rst (section 3) and
+`make -j4 crossings` the runs at the crossing corners (section 4), both
+outside the sign-off, into build/review/ and build/crossings/.
 
 ## 5. Benches
 
