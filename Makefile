@@ -101,13 +101,13 @@ review-clock: netlists layouts
 # null-code sweeps with a planted natural spike of 20 fF from M to AP, in
 # normal mode at the three bridges, and in CAL mode with and without it, at
 # every corner
-SWEEP := --at code_first=2 --at code_last=29 --at code_step=3
+SWEEP        := null_sweep --at code_first=2 --at code_last=29 --at code_step=3
+SPIKE_NORMAL := $(SWEEP) --at cal_mode=0 --at spike_cap=20f --at rbridge=2k,4.3k,8k
+SPIKE_CAL    := $(SWEEP) --at cal_mode=1 --at spike_cap=0,20f --at rbridge=4.3k
 review-spike: netlists layouts
 	for corner in tt slow fast; do \
-	  signoff sim review/review.toml null_sweep --corner $$corner --at cal_mode=0 $(SWEEP) --at spike_cap=20f \
-	    --at rbridge=2k,4.3k,8k --out build/review/spike_normal_$$corner || exit 1; \
-	  signoff sim review/review.toml null_sweep --corner $$corner --at cal_mode=1 $(SWEEP) --at spike_cap=0,20f \
-	    --at rbridge=4.3k --out build/review/spike_cal_$$corner || exit 1; \
+	  signoff sim review/review.toml $(SPIKE_NORMAL) --corner $$corner --out build/review/spike_normal_$$corner || exit 1; \
+	  signoff sim review/review.toml $(SPIKE_CAL) --corner $$corner --out build/review/spike_cal_$$corner || exit 1; \
 	done
 
 # each block's shortest bench, and the spike sweeps, once at the corners
@@ -119,12 +119,10 @@ CROSS_RUNS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),cross
 crossings: $(CROSS_RUNS)
 
 cross-normal@%: netlists layouts
-	signoff sim review/crossings.toml null_sweep --corner $* --at cal_mode=0 $(SWEEP) --at spike_cap=20f \
-	  --at rbridge=2k,4.3k,8k --out build/crossings/normal@$*
+	signoff sim review/crossings.toml $(SPIKE_NORMAL) --corner $* --out build/crossings/normal@$*
 
 cross-cal@%: netlists layouts
-	signoff sim review/crossings.toml null_sweep --corner $* --at cal_mode=1 $(SWEEP) --at spike_cap=0,20f \
-	  --at rbridge=4.3k --out build/crossings/cal@$*
+	signoff sim review/crossings.toml $(SPIKE_CAL) --corner $* --out build/crossings/cal@$*
 
 cross-%: netlists layouts
 	signoff sim review/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
