@@ -199,13 +199,17 @@ The findings and their present coverage are listed in the following table.
        samples at typical.
      - averager_load row (1.3% at most); cmrr_mismatch stretch row.
    * - L1
-     - In the drawn modulator the M track lies next to MIN, so it couples
+     - In the drawn modulator the M track lay next to MIN, so it coupled
        19.7 fF into MIN against 10.4 fF into MIP, a spike source of about
        9 fF like the one planted in review-spike.
      - minor
-     - Not fixed. The channel simulates the extracted modulator, so the
-       offset rows include it.
-     - offset rows on the extracted netlists.
+     - A 0.4 um VSS track now runs between MIN and the M track, and a second
+       one below MIP, so both nodes have the same neighbours. M, MB, CAL
+       and CALB each couple into MIN and MIP alike to within 0.02 fF (M
+       10.2 fF into each), and the two nodes carry 215.2 and 215.8 fF in
+       all. Outline and pins are unchanged.
+     - Couplings in build/extracted/chopper_in.spice; offset rows on the
+       extracted netlists.
 
 3. Review runs
 ==============

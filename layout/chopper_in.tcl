@@ -65,8 +65,14 @@ set prow 20.0
 
 # Middle channel, one M3 track per net, given as centre and half width.
 # MIP and MIN carry the signal current along the block, so they are wide.
-array set track {MIP 5.3 MIN 7.9 M 9.7 MB 10.7 CAL 11.7 CALB 12.7}
+array set track {MIP 4.85 MIN 7.35 M 9.7 MB 10.7 CAL 11.7 CALB 12.7}
 array set track_half {MIP 1.1 MIN 1.1 M 0.3 MB 0.3 CAL 0.3 CALB 0.3}
+
+# VSS shields in the middle channel, given as centre and half width. The
+# upper one keeps M, the nearest clock track, from coupling more into MIN
+# than into MIP. The lower one gives MIP the same neighbour, so that the
+# two nodes load alike.
+set shields {8.9 0.2  3.3 0.2}
 
 # outer channels: the second terminal of every gate, then the BP bus
 set bottom_track -5.4
@@ -194,6 +200,14 @@ foreach name {7 1 4 5 8 2 3 6} {
 # middle channel tracks run the full width for the pins at both edges
 foreach net {MIP MIN M MB CAL CALB} {
     rect m3 -$edge [expr {$track($net) - $track_half($net)}] $edge [expr {$track($net) + $track_half($net)}]
+}
+
+# shields run the full width and reach VSS on the risers at x = +-44
+foreach {y half} $shields {
+    rect m3 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
+    foreach x {-44.0 44.0} {
+        via via3 $x $y $half
+    }
 }
 
 # outer channel segments, one per outer net
