@@ -198,6 +198,20 @@ The findings and their present coverage are listed in the following table.
        (doc/failures.md, 11). A CMRR stretch row with three mismatch
        samples at typical.
      - averager_load row (1.3% at most); cmrr_mismatch stretch row.
+   * - 16
+     - After a supply ramp the averager's outputs sit near 0.9 V, 1 V below
+       the output common mode, and reach only 1.41 V at 30 us and 1.65 V at
+       60 us (supply bench at typical and every crossing). The
+       preamplifier's input PMOS drains clamp them to its unpowered n-well
+       during the ramp, and the averager recharges them with time constants
+       near 17 us.
+     - minor
+     - No circuit change. The shift is common mode and equal on both sides
+       to four digits, and the cal bench presets the averager after
+       start-up. The search logic must hold its first decision about
+       100 us after power-good, well inside the 4 ms of cal_time.
+     - Waveform of the supply bench over 60 us at typical (vap, van, outp,
+       outn); cal_time on the model with the logic, which is pending.
    * - L1
      - In the drawn modulator the M track lay next to MIN, so it coupled
        19.7 fF into MIN against 10.4 fF into MIP, a spike source of about

@@ -13,8 +13,12 @@
 * output offset storage of the preamplifier floats between auto-zero phases),
 * so benches start from a 2 us supply ramp with uic. The averager is the one
 * slow state, so its nodes, the output low-pass and the inner plates of their
-* capacitors start at VREF below. The benches must name this instance xfix and
-* its outputs outp and outn.
+* capacitors start at VREF below. The averager's outputs do not keep it: the
+* preamplifier's input PMOS drains clamp them to its unpowered n-well in the
+* first 100 ns, and they recharge toward the output common mode with time
+* constants near 17 us (1.41 V at 30 us at typical). That is common mode only,
+* and the cal bench presets the averager again after start-up. The benches
+* must name this instance xfix and its outputs outp and outn.
 
 .param clkhigh=2.5u
 .param bound_input=0.5n bound_ramp=2n bound_trip=0.3n bound_slow=0.5n bound_edge=0.3n bound_steep=0.1n

@@ -136,6 +136,17 @@ NaN. The fix has three parts.
   control instead of ideal switches. XSPICE switches were not used because
   ngspice cuts trtol to 1 when they are present.
 
+After the resize of the modulator, the averager and the output low-pass, the
+cal bench ran at eight further mismatch samples (seed 4) at each of typical,
+slow and fast, at 4.3 kOhm, on the cells of commit 76a52b5 with the
+amplifier and modulator extracted. All 24 runs
+finished, none stopped by ngspice, with offsets of at most 1.80, 1.98 and
+3.13 uV and found codes 11 to 12, 9 to 10 and 13 to 14 at the three corners.
+An earlier attempt at the same count, started beside other jobs with a load
+near 50, lost 19 runs to the sign-off's 30-minute time-out. Those were
+time-outs of a starved machine, not simulator stops, and the count above was
+made on a quiet one.
+
 ## 13. Whole channel: demodulator edge 8 ns early
 
 The same probe showed that the delay line's output switched up to 8.6 ns
