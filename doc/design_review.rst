@@ -291,12 +291,13 @@ which the layout adds, is not in these runs.
 3.2 After the corners and the layout
 ------------------------------------
 
-The runs below were made on commit 76a52b5 (averager, modulator and
-layout changes of findings 12 and 15), with the amplifier and the
-modulator as extracted layouts with merged fingers, unless the table says
-otherwise. review-spike plants a natural spike, a 20 fF capacitor from the
-modulator phase M to AP (benches/null_sweep.sp, spike_cap), so that the
-normal-mode offset has a null to find; the kit's mismatch alone leaves the
+The runs below were made from the working tree that was committed as
+76a52b5 (averager, modulator and layout changes of findings 12 and 15),
+before the shields of finding L1, with the amplifier and the modulator as
+extracted layouts with merged fingers unless the table says otherwise.
+review-spike plants a natural spike, a 20 fF capacitor from the modulator
+phase M to AP (benches/null_sweep.sp, spike_cap), so that the normal-mode
+offset has a null to find. On the schematics the kit's mismatch left the
 offset flat within 1 uV over the codes (section 3.1). The returned code is
 the integer part of the CAL null, as the search returns the code just below
 it.
@@ -370,6 +371,56 @@ any input capacitor the spread would still be about 3.7 codes, and the pilot
 kick would pass 50 mV unless the pilot, and with it the span, shrank below
 the 250 uV that the search needs. Within 2 codes at 2 and 8 kOhm is
 therefore out of reach of this modulator.
+
+3.3 Guard runs after the resize and the shields
+-----------------------------------------------
+
+The runs that guard the cost savings and the pilot were repeated on the
+cells of commit e8b265f, with the amplifier and the modulator extracted
+(shields of finding L1 in place), at typical. Figures before the shields,
+from the same targets on commit 577de99, are given in parentheses where
+they differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Run (make target)
+     - What it does
+     - Result
+   * - review-reltol
+     - cal bench, nominal devices, 4.3 kOhm, reltol 5e-4
+     - Offset 0.050201 uV, code 12, gain 25.986 dB, against 0.050196 uV,
+       code 12 and 25.987 dB at reltol 1e-3 in the .ci/run of commit
+       e8b265f. The offset moves by 0.00001 uV against the 1 uV allowed.
+   * - review-cal
+     - CAL mode, codes 2 to 29 in steps of 3, bridges 2, 4.3 and 8 kOhm
+     - Null at 12.38, 12.38 and 12.37; slope -14.1 uV a code; pilot span
+       328 uV (322) against at least 250 uV; peak kick 32.3 mV (37.6)
+       against under 50 mV.
+   * - review-pilot
+     - As review-cal at 4.3 kOhm with the pilot doubled
+     - Null at 12.48 (12.45), 0.10 codes from the single pilot; span
+       636 uV; kick 61.3 mV (66.7).
+   * - review-normal
+     - Normal mode, codes 8 to 22 in steps of 2, the three bridges,
+       nominal devices
+     - Spans of 0.15, 0.2 and 0.3 uV at 2, 4.3 and 8 kOhm (0.45, 0.8 and
+       1.3 uV), so the shields took out most of the code dependence that
+       the M track left.
+   * - review-mismatch
+     - As review-normal at 4.3 kOhm on three mismatch samples (seed 1)
+     - Spans of 11.5, 2.25 and 4.3 uV (11.6, 2.4 and 4.3), with no trend
+       over the codes. On the first sample the readings go -3.2, -0.3,
+       2.4, -6.95, -0.05, -5.95, -0.1 and 4.55 uV at codes 8 to 22, so
+       neighbouring codes differ by up to 9 uV.
+
+The scatter on the mismatch samples is several times that of the
+schematics in section 3.1 and is not explained yet. It does not follow the
+delay, so it is not a spike that the calibration could null, and a null
+code read from it means little. The cal bench reads the offset at the code
+that the search returns, and on mismatch its offsets stay within
+2.65 uV in the same .ci/run.
 
 
 4. Crossings

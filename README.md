@@ -67,49 +67,90 @@ demodulator delay is too short, so the search keeps the trial bit.
 
 ## 3. Results
 
-The figures below come from `.ci/run` in a clean clone of commit f854a53 on
-2026-12-24, which runs `signoff run signoff/catchop.toml` whole on the
-schematic netlists (no layout is drawn yet). No row is from the model, which
-is not built. Status "pending" means that the row stands in signoff/pending
-with its reason. Offsets are magnitudes; none was positive.
+The figures below come from `.ci/run` in a clean clone of commit e8b265f on
+2026-12-24, which runs `signoff run` whole on every configuration. In
+signoff/catchop.toml the amplifier and the input modulator are their
+extracted layouts with merged fingers, and every other block is its
+schematic netlist with estimated wire loads. The sign-off's row text calls
+that mixed channel "the schematic"; its notes list the blocks that stay
+schematic. The column "tt, schematic" repeats the typical run with both
+drawn blocks as schematics (`signoff sim ... --schematic`, same commit,
+nominal devices). No row is from the model, which is not built. Status
+"pending" means that the row stands in signoff/pending with its reason.
+Offsets are magnitudes, and their signs are mixed.
 
-| Row | Limit | tt | slow | fast | Status |
+| Row (bench) | Limit | tt, schematic | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| tone_typical, tone (channel) | 25 to 27 dB | 25.93 | 25.94 | 25.86 | 25.99 | met |
+| offset_4k3 (cal), 3 samples | <= 20 uV | | 0.70, 2.21, 2.21 | 1.17, 0.25, 0.51 | 1.60, 2.65, 1.89 | met |
+| offset_2k (cal), 3 samples | <= 20 uV | | 0.55, 2.31, 1.05 | | | met |
+| offset_8k (cal), 3 samples | <= 20 uV | | 0.91, 2.27, 2.46 | | | met |
+| offset_code12 (cal), stretch | <= 20 uV | 0.10 | 0.05 | 0.10 | 0.05 | met |
+| offset_stretch (cal), stretch | <= 5 uV | 0.10 | 0.05 | 0.05 | 0.05 | met |
+| gain (cal) | 25.5 to 26.5 dB | 25.98 | 25.99 | 25.91 | 26.04 | met |
+| bandwidth (bw) | >= 40 kHz | 75.9 | 75.9 | 64.5 | 87.3 | met |
+| noise (noise, .noise estimate) | <= 30 nV/rtHz | 15.8 | 15.8 | 14.1 | 17.1 | met |
+| supply (supply) | <= 1.2 mA | 0.649 | 0.649 | | | met |
+| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 139.9 | 151.9 | 134.2 | 151.6 | met |
+| cmrr_mismatch (cmrr), 3 samples, stretch | >= 90 dB | | 94.2, 96.3, 99.3 | | | met |
+| amp_pm_dm (amp_loop) | >= 60 deg | 82.5 | 81.3 | 82.0 | 80.5 | met |
+| amp_pm_cm (amp_loop) | >= 45 deg | 73.8 | 70.4 | 76.6 | 63.0 | met |
+| servo_pm (servo_loop) | >= 45 deg | 74.9 | 75.1 | 81.1 | 69.4 | met |
+| startup (startup) | <= 100 us | 57.5 | 57.5 | 57.5 | 57.9 | met |
+| cal_time, thd, model_agreement | model | | | | | pending, not built |
+| logic_bench, logic_reset, flow rows | logic | | | | | pending, not built |
+
+offset_code12, offset_stretch, gain and the nominal CMRR are read on
+nominal devices; the CMRR with mismatch stands beside them. The project adds
+rows for its blocks, all met in the same run: delay line monotonic at every
+corner with a rise-to-fall difference of 0.06 to 0.11 ns (delay_line),
+phase skew of 0.04 to 0.08 ns (phase_gen), averager load on the output
+low-pass of 0.97, 0.75 and 1.27% up to 40 kHz (avg_load), comparator offset
+of 0.49 uV on nominal devices at every corner and -64.0, +48.3 and -3.4 uV
+on three mismatch samples at typical (comparator), and the offset that the
+preamplifier's input charge builds in the averager, +1.62, -0.81 and
+-0.30 uV at the channel input on the same samples (comparator_charge). The
+cal runs found codes 11 to 12 at typical, 9 to 10 at slow and 13 to 14 at
+fast, and never raised SAT. Eight further mismatch samples at each corner
+(doc/failures.md, 12) stayed within 3.13 uV.
+
+The drawn blocks are signed off on their own in signoff/amp.toml and
+signoff/chopper_in.toml, with DRC, LVS and extraction (capacitance only for
+the amplifier, resistance and capacitance for the modulator). Their rows in
+the same run are listed in the following table, beside the schematic
+figures of the same benches.
+
+| Block | Area | Row | Limit | Schematic tt / slow / fast | Extracted tt / slow / fast |
 |---|---|---|---|---|---|
-| tone_typical (channel) | 25 to 27 dB | 25.44 | | | met |
-| tone (channel) | 25 to 27 dB | 25.44 | 25.41 | 25.52 | met |
-| offset_4k3 (cal), 3 samples | <= 20 uV | 1.36, 0.91, 0.30 | 0.41, 0.82, 0.30 | 1.20, 1.06, 0.35 | met |
-| offset_2k (cal), 3 samples | <= 20 uV | 1.31, 1.67, 0.15 | | | met |
-| offset_8k (cal), 3 samples | <= 20 uV | 1.77, 1.78, 0.51 | | | met |
-| offset_code12 (cal), stretch | <= 20 uV | 0.05 | 0.10 | 0.05 | met |
-| offset_stretch (cal), stretch | <= 5 uV | 0.10 | 0.10 | 0.00 | met |
-| gain (cal) | 25.5 to 26.5 dB | 25.96 | 25.89 | 26.02 | met |
-| bandwidth (bw) | >= 40 kHz | 87.8 | 78.9 | 96.7 | met |
-| noise (noise, .noise estimate) | <= 30 nV/rtHz | 16.0 | 14.3 | 17.3 | met |
-| supply (supply) | <= 1.2 mA | 0.649 | | | met |
-| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 136.0 | 158.1 | 128.5 | met |
-| amp_pm_dm (amp_loop) | >= 60 deg | 82.4 | 83.1 | 81.7 | met |
-| amp_pm_cm (amp_loop) | >= 45 deg | 73.5 | 79.8 | 66.0 | met |
-| servo_pm (servo_loop) | >= 45 deg | 67.3 | 72.5 | 62.4 | met |
-| startup (startup) | <= 100 us | 57.6 | 57.6 | 57.9 | met |
-| cal_time, thd, model_agreement | model | | | | pending, not built |
-| logic_bench, logic_reset, flow rows | logic | | | | pending, not built |
+| amp | 46,845 um2 | amp_pm_dm | >= 60 deg | 82.5 / 83.2 / 81.8 | 81.3 / 82.0 / 80.5 |
+| chopper_in | 6,750 um2 | modulator_ron | <= 150 Ohm | 89.4 / 138.6 / 70.9 | 91.9 / 141.2 / 73.5 |
 
-offset_code12, offset_stretch and gain are read on nominal devices. The
-project adds rows for its blocks, all met in the same run: delay line
-monotonic at every corner with a rise-to-fall difference of 0.06 to 0.11 ns
-(delay_line), phase skew of 0.04 to 0.08 ns (phase_gen), and comparator
-offset of 0.49 uV on nominal devices at every corner and -6.3, -2.4 and
--5.4 uV on three mismatch samples at typical (comparator). The cal runs
-found codes 13 to 14 at typical, 11 to 12 at slow and 16 at fast, and never
-raised SAT. On nominal devices the normal-mode offset stays within 0.15 uV
-at every code from 8 to 22 (doc/design_review.rst, section 3), so the
-residual comes from mismatch, up to 1.8 uV. At 5 kHz the averager loads the
-output low-pass, so the tone gain is 0.5 dB below the DC gain.
+Both configurations end SIGNOFF PASS. The amplifier's two input pairs sit in
+one common-centroid array with dummies and its divider segments are
+interleaved. The modulator's four gates and both pilot capacitors are
+placed symmetrically, with VSS shields beside its internal nodes so that
+every clock track couples into both alike (doc/design_review.rst, L1).
 
-The tone at the output of the channel bench at typical, from that run
+![amp layout](doc/amp_layout.png)
+
+![chopper_in layout](doc/chopper_in_layout.png)
+
+The tone at the output of the channel bench at typical, from the same run
 (scripts/plot_tone.py):
 
 ![channel tone at tt](doc/channel_tone_tt.png)
+
+### 3.1 Planted faults
+
+Each planted fault is a patch in tests/faults/ that the sign-off applies to
+a copy of the project. The following table gives each fault and what
+caught it in that run.
+
+| Fault | Slip | Aimed at | Result |
+|---|---|---|---|
+| amp_divider_short | a divider segment of the amplifier shorted in the layout | LVS of signoff/amp.toml | caught: the feedback resistor reads L=351 um against 468 um |
+| servo_small_miller | the servo's Miller capacitor drawn 20 um square instead of 63 um | servo_pm | caught: 18.5, 22.5 and 14.9 deg at tt, slow and fast |
+| servo_no_nulling | the servo's Miller capacitor tied past its nulling resistor | servo_pm | missed: 50.6, 52.5 and 48.7 deg, a listed miss in signoff/pending |
 
 ## 4. Building and checking
 
@@ -155,7 +196,22 @@ no current and bound the time step for 4 ns after each clock edge and while
 the code inputs, the delay line's ramp, its detector and its reset-pulse
 chain pass their trip regions; the comparator bench bounds the step after
 its CLK and AZ edges. `make` compiles the element with OpenVAF. Every
-simulator run of the last full sign-off run finished.
+simulator run of the .ci/run of commit e8b265f finished, the fault runs
+included.
+
+Magic writes every finger of a drawn transistor as a device of its own, so
+scripts/merge_fingers.py joins the fingers of the extracted amp and
+chopper_in that share gate, bulk, length and source and drain nets, and
+keeps every extracted capacitor (doc/failures.md, 18). The channel benches
+simulate those merged netlists.
+
+The sign-off notes that the operating points of amp_loop, noise and
+avg_load converged only through a fallback. In their logs of that run both
+kinds of gmin stepping fail; amp_loop then converges by source stepping,
+and noise and avg_load by ngspice's transient operating point. In avg_load
+the preamplifier's offset-storage nodes float with auto-zero open, as in the
+channel. The node that stops the direct solution of noise has not been
+traced yet.
 
 The benches depart from the plan in the following ways, each for the reason
 given.
@@ -188,12 +244,39 @@ given.
   of starved inverters, whose rise and fall delays parted by up to 5.3 ns
   under mismatch (doc/failures.md).
 - CAL and CODE use level_static, a plain shifter, and only CLK uses level_up.
+- comparator drives the averager from 56 kOhm and 36 pF per side, the
+  output low-pass and its load as the averager sees them, and measures the
+  preamplifier's net differential input charge per period through two
+  zero-volt sources, with the offset that it leaves across the averager.
+- avg_load compares two copies of the output low-pass in AC, one loaded by
+  the averager and the preamplifier's gates and one not, instead of reading
+  the load from the whole channel.
 
 ## 6. Simulation cost
 
-The .ci/run of commit f854a53 in a clean clone took 14.8 minutes on 8 cores
-and 113 CPU minutes. Summed over that run's simulator runs, from the start to
-the end of each, the 18 cal runs took 74 minutes (about 4.1 each), startup
-8.7, comparator 8.4, channel 6.7 (three corners of 115 us), bw 5.2 and the
-rest 10. On 2 cores the run takes about an hour, within CI's limit of 120
-minutes and the project's budget of 150 CPU minutes.
+The .ci/run of commit e8b265f in a clean clone took 20.3 minutes on 8 cores
+and 139.5 CPU minutes (user and system time of the whole run, GNU time).
+The time of each simulator run, from its deck to the end of its log, is
+summed per bench in the following table. Those are wall times of runs that
+shared the 8 cores, so they sum to 138 minutes.
+
+| Bench | Runs | Minutes in all | Minutes a run | Share of the budget |
+|---|---|---|---|---|
+| cal | 18 | 81.1 | 4.5 | 4 a run (72) |
+| startup | 3 | 10.3 | 3.4 | 2 a run |
+| comparator | 6 | 10.1 | 1.7 | block benches and drawn blocks, 20 together |
+| cmrr | 6 | 9.0 | 1.5 | 2 a run |
+| channel | 3 | 8.0 | 2.7 | 2 a run |
+| bw | 3 | 6.3 | 2.1 | 2 a run |
+| chopper_in (signoff/chopper_in.toml) | 3 | 5.3 | 1.8 | block benches and drawn blocks |
+| delay_line | 3 | 4.8 | 1.6 | block benches and drawn blocks |
+| phase_gen | 3 | 1.1 | 0.4 | block benches and drawn blocks |
+| supply | 1 | 0.8 | 0.8 | 2 a run |
+| amp_loop (signoff/amp.toml) | 3 | 0.8 | 0.3 | block benches and drawn blocks |
+| noise, amp_loop, avg_load, servo_loop | 12 | 0.6 | under 0.2 | block benches and drawn blocks |
+
+The whole run stays within the project's budget of 150 CPU minutes, and on
+2 cores within CI's 120 minutes. It is over its shares in cal (9 minutes),
+startup (4), channel (2) and bw (0.3), so 10.5 CPU minutes are left for the
+model's benches, their faults and the logic's flow, against the 25 set
+aside for them.
