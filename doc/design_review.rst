@@ -167,9 +167,10 @@ The findings and their present coverage are listed in the following table.
        spike decays through the bridge's source resistance and about 8 pF
        on each input node. The input capacitors went from 4 pF to 1 pF,
        the pilot from 70 to 33 fF and R_cal from 3.2 to 5 kOhm, which
-       narrowed the spread of the null from 6.3 to 4.4 codes at typical
-       and puts the CAL null 0.6 to 1.0 codes after the 4.3 kOhm null. At
-       2 and 8 kOhm the returned code lies 1.3 to 3.1 codes from the null
+       narrowed the spread of the null from 6.3 to 4.5 codes at typical
+       and puts the CAL null 0.7 to 1.1 codes after the 4.3 kOhm null, so
+       the returned code lies 0.4 to 0.7 codes before it. At 2 and 8 kOhm
+       the returned code lies 1.4 to 3.2 codes from the null
        against the 2 codes asked. Three attempts are recorded in
        section 3; a spread under 4 codes needs less than the 3 pF bridge
        node and the switches leave, so this stays open and the residual
@@ -182,6 +183,10 @@ The findings and their present coverage are listed in the following table.
      - blocker
      - 100 ns step limit in the channel benches, and the drawn blocks'
        fingers merged in their extracted netlists (doc/failures.md, 18).
+       The .ci/run of commit e8b265f took 139.5 CPU minutes, within the
+       150 of the budget, but over the shares of cal, startup and channel,
+       which leaves 10.5 minutes of the 25 meant for the model and the
+       flow.
      - CPU minutes of each bench in the README, section 6.
    * - 14
      - A model fitted to the channel's own offsets would pass the agreement
@@ -304,8 +309,11 @@ it.
 
 The null positions of review-spike are listed in the following table (codes;
 CAL without the planted spike, the distance of the returned code from each
-normal-mode null in parentheses). This run had the modulator as a schematic
-with its new sizes and the amplifier extracted.
+normal-mode null in parentheses). This table is from the repeat of
+review-spike on the cells of commit e254f65, with both drawn blocks
+extracted and the shields of finding L1 in place. The first run, with the
+modulator as a schematic with its new sizes and the amplifier extracted,
+put every null within 0.17 codes of these and returned the same codes.
 
 .. list-table::
    :header-rows: 1
@@ -317,26 +325,27 @@ with its new sizes and the amplifier extracted.
      - 4.3 kOhm
      - 8 kOhm
    * - tt
-     - 12.22, 12
-     - 9.64 (+2.36)
-     - 11.33 (+0.67)
-     - 14.08 (-2.08)
+     - 12.38, 12
+     - 9.66 (+2.34)
+     - 11.36 (+0.64)
+     - 14.13 (-2.13)
    * - slow
-     - 10.28, 10
-     - 7.86 (+2.14)
-     - 9.24 (+0.76)
-     - 11.32 (-1.32)
+     - 10.41, 10
+     - 7.91 (+2.09)
+     - 9.27 (+0.73)
+     - 11.37 (-1.37)
    * - fast
-     - 14.11, 14
+     - 14.28, 14
      - 11.32 (+2.68)
-     - 13.56 (+0.44)
-     - 17.10 (-3.10)
+     - 13.59 (+0.41)
+     - 17.16 (-3.16)
 
-The CAL sweep without the spike gave a pilot span over codes 2 to 29 of
-323, 378 and 265 uV and a peak kick of 33.1, 32.1 and 33.6 mV at typical,
-slow and fast (the plan asks at least 250 uV and under 50 mV). In normal
-mode the planted spike moved the offset by 38 to 40 uV over codes 2 to 29
-at 2 kOhm and by 131 to 143 uV at 8 kOhm.
+In the same repeat the CAL sweep without the spike gave a pilot span over
+codes 2 to 29 of 328, 384 and 270 uV and a peak kick of 32.3, 31.5 and
+32.9 mV at typical, slow and fast (the plan asks at least 250 uV and under
+50 mV; the first run gave 323, 378 and 265 uV). In normal mode the planted
+spike moved the offset by 38 to 40 uV over codes 2 to 29 at 2 kOhm and by
+133 to 144 uV at 8 kOhm.
 
 The attempts on finding 12 were the following, each with the same planted
 spike at typical.
@@ -429,8 +438,9 @@ that the search returns, and on mismatch its offsets stay within
 ``make -j4 crossings`` runs each block's shortest bench once at the four
 corners where the specification's ranges cross (review/crossings.toml),
 outside the sign-off, with the amplifier and the modulator extracted. The
-figures below are from that run on commit 76a52b5. Every row that these
-benches carry was met at each crossing.
+figures below are from that run, made from the working tree that was
+committed as 76a52b5, before the shields of finding L1. Every row that
+these benches carry was met at each crossing.
 
 .. list-table::
    :header-rows: 1
