@@ -229,3 +229,20 @@ the merge). The 5 kHz tone gain was 25.9384 dB with the fingers apart and
 25.9386 dB merged, and a 25 us channel run took 34.5 s with both blocks
 extracted and merged against 35.1 s on the schematics (typical, one thread,
 quiet machine).
+
+## 19. null_sweep: division by zero on a flat sweep
+
+On the extracted channel with the shields, the normal-mode sweep at 2 kOhm
+read 0 uV at two neighbouring codes, and the interpolation of the null
+divided by their zero difference, so ngspice reported an error and the
+sign-off voided the run. Two equal readings at zero now put the null
+midway between their codes.
+
+## 20. Planted servo fault no longer caught
+
+The first planted circuit fault ties the servo's Miller capacitor past its
+10 kOhm nulling resistor. It failed servo_pm in a trial before the
+modulator resize, but in the .ci/run that followed the servo kept 48.7 to
+52.5 deg against the 45 deg limit, so no item failed. It stays as a listed
+miss in signoff/pending, and a second fault, the Miller capacitor drawn 20
+um square instead of 63 um, takes the loop down to 14.9 to 22.5 deg.
