@@ -241,8 +241,9 @@ midway between their codes.
 ## 20. Planted servo fault no longer caught
 
 The first planted circuit fault ties the servo's Miller capacitor past its
-10 kOhm nulling resistor. It failed servo_pm in an earlier trial (44.65
-deg at typical), but in the fault run of `signoff run` on commit c91b02f the servo kept 48.7
-to 52.5 deg against the 45 deg limit, so no item failed. It stays as a listed
-miss in signoff/pending, and a second fault, the Miller capacitor drawn 20
-um square instead of 63 um, takes the loop down to 14.9 to 22.5 deg.
+10 kOhm nulling resistor. It failed servo_pm in an earlier trial (44.65 deg
+at typical), but in the fault run of `signoff run` on commit c91b02f the
+servo kept 48.7 to 52.5 deg against the 45 deg limit, so no item failed. It
+stays as a listed miss in signoff/pending, and a second fault, the Miller
+capacitor drawn 20 um square instead of 63 um, takes the loop down to 14.9
+to 22.5 deg.
