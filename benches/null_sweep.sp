@@ -102,8 +102,8 @@ while code < code_last + 0.5
   if input_uv > high_uv
     let high_uv = input_uv
   end
-  * two equal readings at zero put the null between them
   if (count > 0) & (null_code < 0) & (input_uv*previous_uv <= 0)
+    * two equal readings at zero put the null between them
     if input_uv eq previous_uv
       let null_code = code - code_step/2
     else

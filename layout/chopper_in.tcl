@@ -81,6 +81,9 @@ set outer_half 1.0
 set bus_track -12.5
 set edge 45.0
 
+# VSS risers on M4 at both sides, inside the edge
+set vss_riser 44.0
+
 # M2 width of the source/drain stripes, each with a column of via2 cuts at
 # its track
 set stripe 0.48
@@ -202,10 +205,10 @@ foreach net {MIP MIN M MB CAL CALB} {
     rect m3 -$edge [expr {$track($net) - $track_half($net)}] $edge [expr {$track($net) + $track_half($net)}]
 }
 
-# shields run the full width and reach VSS on the risers at x = +-44
+# shields run the full width and reach VSS on the risers
 foreach {y half} $shields {
     rect m3 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
-    foreach x {-44.0 44.0} {
+    foreach x [list -$vss_riser $vss_riser] {
         via via3 $x $y $half
     }
 }
@@ -296,7 +299,7 @@ rect m5 -6.0 57.5 -4.0 62.0
 
 # VSS from the NMOS ring to the capacitor bottom plates, both sides
 foreach side {-1 1} {
-    set x [expr {$side * 44.0}]
+    set x [expr {$side * $vss_riser}]
     rect m1 [expr {$side * 40.0}] -0.5 [expr {$x + $side * 0.5}] 0.5
     via via1 $x 0 0.5
     rect m2 [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 2.0
