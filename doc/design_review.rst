@@ -206,7 +206,8 @@ The findings and their present coverage are listed in the following table.
    * - 16
      - After a supply ramp the averager's outputs sit near 0.9 V, 1 V below
        the output common mode, and reach only 1.41 V at 30 us and 1.65 V at
-       60 us (supply bench at typical and every crossing). The
+       60 us (supply bench at every crossing on the working tree of
+       76a52b5, and a 60 us waveform at typical on 577de99). The
        preamplifier's input PMOS drains clamp them to its unpowered n-well
        during the ramp, and the averager recharges them with time constants
        near 17 us.

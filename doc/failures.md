@@ -232,8 +232,9 @@ quiet machine).
 
 ## 19. null_sweep: division by zero on a flat sweep
 
-On the extracted channel with the shields, the normal-mode sweep at 2 kOhm
-read 0 uV at two neighbouring codes, and the interpolation of the null
+In review-normal at typical on the cells of commit 9bef45e (extracted
+channel with the shields), the normal-mode sweep at 2 kOhm read 0 uV at two
+neighbouring codes, and the interpolation of the null
 divided by their zero difference, so ngspice reported an error and the
 sign-off voided the run. Two equal readings at zero now put the null
 midway between their codes.
@@ -247,3 +248,23 @@ servo kept 48.7 to 52.5 deg against the 45 deg limit, so no item failed. It
 stays as a listed miss in signoff/pending, and a second fault, the Miller
 capacitor drawn 20 um square instead of 63 um, takes the loop down to 14.9
 to 22.5 deg.
+
+## 21. Input modulator: clock track beside one internal node
+
+In the first drawing of chopper_in the M track lay next to MIN, so the
+extracted netlist of commit 76a52b5 coupled 19.7 fF from M into MIN against
+10.4 fF into MIP, a differential charge at every clock edge. A VSS shield
+track now runs between MIN and the clock tracks and a second one below MIP,
+so each clock track couples into both nodes alike to within 0.02 fF
+(commit 1a7fabe, finding L1 of doc/design_review.rst).
+
+## 22. Channel benches: the averager preset lost in the supply ramp
+
+The supply bench read the averager outputs at 1.41 V at 30 us, 0.5 V below
+the output common mode, at typical and at every crossing. A 60 us waveform
+at typical (the supply deck of commit 577de99) showed the preset of the
+fixture lost within 100 ns: the preamplifier's input PMOS drains clamp the
+averager outputs to its unpowered n-well during the ramp. The shift is
+common mode only and the cal bench presets the averager after start-up, so
+no circuit changed. The fixture says so, and the search logic must wait
+about 100 us after power-good (finding 16 of doc/design_review.rst).
