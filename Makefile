@@ -11,7 +11,7 @@ NETLIST := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GUARD   := build/step_guard.osdi
 LOGIC   := build/sar_search.vvp
 
-.PHONY: all netlists schematics channel full-cal check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock review-spike crossings layouts rules flow clean
+.PHONY: all netlists schematics channel full-cal check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock review-spike review-settle review-seed review-early-start crossings layouts rules flow clean
 
 all: netlists layouts channel
 
@@ -83,10 +83,12 @@ check: netlists layouts
 # design-review runs outside the sign-off (make -j4 review): null-code sweeps
 # in both modes at the three bridges and in normal mode on three mismatch
 # samples, the doubled pilot, the cal bench at half its reltol, the output's
-# tail after +-10 mV steps, the cal bench with CLK high 5 ns long, and the
-# sweeps with a planted spike at every corner
+# tail after +-10 mV steps, the cal bench with CLK high 5 ns long, the sweeps
+# with a planted spike at every corner, the cal bench's offset readings held
+# 150 us on two mismatch samples, and the cal bench on an unseen seed at slow
+# and fast, with the search start of this bench and with the earlier one
 REVIEW := signoff sim review/review.toml null_sweep --corner tt
-review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail review-clock review-spike
+review: review-cal review-normal review-mismatch review-pilot review-reltol review-tail review-clock review-spike review-settle review-seed review-early-start
 
 review-cal: netlists layouts
 	$(REVIEW) --at cal_mode=1 --at code_first=2 --at code_last=29 --at code_step=3 \
@@ -114,6 +116,23 @@ review-tail: netlists layouts
 review-clock: netlists layouts
 	signoff sim signoff/catchop.toml cal --corner tt --samples 2 --at rbridge=4.3k \
 	  --at clkhigh=2.505u --out build/review/clock_duty
+
+review-settle: netlists layouts
+	signoff sim signoff/catchop.toml cal --corner tt --samples 2 --seed 1 --at rbridge=4.3k \
+	  --at hold_blocks=15 --out build/review/settle
+
+review-seed: netlists layouts
+	signoff sim signoff/catchop.toml cal --corner slow,fast --seed 777 --at rbridge=4.3k \
+	  --out build/review/seed_777
+
+# the search start before the averager's start-up preset, on a copy of the
+# cal bench (review/early_start.patch)
+review-early-start: netlists layouts
+	mkdir -p build/review/early_start
+	cp benches/cal.sp build/review/early_start/cal.sp
+	patch -s build/review/early_start/cal.sp review/early_start.patch
+	signoff sim review/early_start.toml cal_early --corner fast --samples 3 --seed 777 \
+	  --out build/review/early_start/run
 
 # null-code sweeps with a planted natural spike of 20 fF from M to AP, in
 # normal mode at the three bridges, and in CAL mode with and without it, at

@@ -26,6 +26,12 @@ Xshaper  outp outn shp shn 0                       shaper
 Vinjp    fbp   outp  dc 0 ac 0.5
 Vinjn    fbn   outn  dc 0 ac 0.5 180
 
+* operating-point hints
+* The OSDI models have no voltage limiting, so Newton from zero runs away in
+* the bias diode and both loops. Typical values, written against VDD and VREF.
+.nodeset v(ibn)=0.885 v(xamp.xp)={vdd-0.957} v(xamp.xn)={vdd-0.957}
++        v(outp)={vdd/2+0.316} v(outn)={vdd/2+0.316}
+
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(fbp) v(fbn) i(vdd)
 

@@ -2,6 +2,7 @@
 * ---------------------------------------------------------------------------
 
 .param tramp=10u
+.csparam tramp={tramp}
 
 * ---------------------------------------------------------------------------
 * three copies: outputs preset low, preset high, supply ramp
@@ -44,7 +45,7 @@ Xshr     outpr outnr shpr shnr 0                             shaper
 
 .control
 set num_threads=1
-tran 10n 60u
+tran 10n 30u
 
 * offset and differential at the end must be those of a working amplifier
 let cml = (v(outpl)+v(outnl))/2-v(vrefl)
@@ -58,7 +59,8 @@ let okl = abs(cml[n]) lt 0.05 and abs(dml[n]) lt 0.01
 let okh = abs(cmh[n]) lt 0.05 and abs(dmh[n]) lt 0.01
 let okr = abs(cmr[n]) lt 0.05 and abs(dmr[n]) lt 0.01
 
-* settled: within 5 mV of the end state, tracking VREF
+* settled: within 5 mV of the end state, tracking VREF; the ramp copy is
+* timed from the end of its ramp
 let errl = abs(cml-cml[n]) + abs(dml-dml[n])
 let errh = abs(cmh-cmh[n]) + abs(dmh-dmh[n])
 let errr = abs(cmr-cmr[n]) + abs(dmr-dmr[n])
@@ -78,8 +80,20 @@ if th gt 0 and okh
   print settle_high_us
 end
 if tr gt 0 and okr
-  let settle_ramp_us = tr*1e6
+  let settle_ramp_us = (tr-tramp)*1e6
   print settle_ramp_us
+end
+
+* worst of the three, printed only when all three started
+if tl gt 0 and th gt 0 and tr gt 0 and okl and okh and okr
+  let settle_us = settle_low_us
+  if settle_high_us gt settle_us
+    let settle_us = settle_high_us
+  end
+  if settle_ramp_us gt settle_us
+    let settle_us = settle_ramp_us
+  end
+  print settle_us
 end
 .endc
 .end

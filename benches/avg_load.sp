@@ -37,8 +37,17 @@ Xref  rdp rdn refp refn 0 outlpf
 Crp   refp 0 10p
 Crn   refn 0 10p
 
-* the preamplifier's stored-offset nodes float in this phase
-.ic v(xpre.b1p)={vref} v(xpre.b1n)={vref} v(pp)={vref} v(pn)={vref}
+* preamplifier storage nodes, bench only
+* With auto-zero open these nodes have no DC path. 1 GOhm to VREF holds them
+* within 0.1 mV of it against the switch leakage at 85 C.
+RHB1P xpre.b1p cm 1e9
+RHB1N xpre.b1n cm 1e9
+RHP   pp       cm 1e9
+RHN   pn       cm 1e9
+
+* operating-point hints
+* Typical values. Without them the slow corner needs gmin stepping.
+.nodeset v(ibn)=0.920 v(xpre.t2)={vref-0.904}
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(refp) v(refn)

@@ -1,26 +1,46 @@
 * cal   delay search on transistors, then offset and gain at the found code
 * ---------------------------------------------------------------------------
-* One continuous run per mismatch sample, stopped between steps to change the
-* code, the mode or the input. Every change reaches the channel through an RC
-* of a few ns (code and mode in the fixture, the signal here). The averager is
-* far slower than the rest, so after each change the bench measures the mean
-* of OUTP and OUTN over one period and presets the averager nodes to it
-* through switches that close over about 30 ns, which stands in for the 64
-* periods that the search logic waits. Per bit, from the most significant
-* down, the channel runs in CAL at the trial code, the averager is preset, and
-* the transistor comparator takes three decisions; the majority is kept (DEC
-* high keeps the bit). Normal mode then gives the offset with no input at
-* the found code and at code 12, and the gain from +-10 mV steps at the
-* found code. The whole run uses reltol cal_reltol (1e-3), which a
+* One continuous run per mismatch sample, stopped at block edges to change
+* the code, the mode or the input. A block is two chopping periods, every
+* block edge lies at the same clock phase (phase after a rising CLK edge),
+* and the output is read as its mean over the last period of a block: a stop
+* at each window edge makes both edges time points, and the bench integrates
+* the output difference and common mode over the points between them by the
+* trapezoid rule. meas avg is not used, because it does not interpolate an
+* edge between two points, it read some blocks off even between stops, and
+* it keeps seven digits, 1 uV on an output near 2 V.
+*
+* The averager is far slower than the rest, so the bench presets its nodes
+* through bench conductances (spice/preset.spice). Right after the supply
+* ramp they are set to the output common mode, which otherwise takes some
+* 50 us to recover from the ramp and holds VREF and the CAL output off their
+* settled values for as long. Later presets take the mean just read, close
+* at a block edge and open 0.3 us after it, where the ripple on the
+* averager's first node crosses its mean, so every preset leaves the same
+* small residue.
+*
+* Per bit, from the most significant down, the channel runs one block in CAL
+* at the trial code, the averager is preset, and the transistor comparator
+* takes three decisions; the majority is kept (DEC high keeps the bit). The
+* CAL outputs at the found code and the next one, read in the same way, give
+* the interpolated CAL null and the smallest comparator offset that explains
+* the found code (search_error_uv). Normal mode then gives the offset with
+* no input at the found code and at code 12, and the gain from +-10 mV steps
+* at the found code. The whole run uses reltol cal_reltol (1e-3), which a
 * review run halves; ngspice keeps the reltol of a stopped run when it
-* resumes, so one run has one reltol.
+* resumes, so one run has one reltol. hold_blocks, for review runs, keeps
+* each offset reading running that many blocks more without presets and
+* prints how far the output moves (settle_drift_uv, input-referred).
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
 .param rbridge=4.3k
-.param cal_reltol=1e-3 warmup=10u
+.param cal_reltol=1e-3 warmup=15u phase=1.99u hold_blocks=0
 .csparam cal_reltol={cal_reltol}
 .csparam warmup={warmup}
+.csparam phase={phase}
+.csparam hold_blocks={hold_blocks}
+.csparam start_cm={0.595*vdd}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
@@ -34,14 +54,27 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=16 cal=1 rbridge={rbridge}
 .control
 save outp outn dec vddd
 option reltol=$&cal_reltol
-let tnow = 0
-let vd = 0
-let mp = 0
-let mn = 0
 
-* search, most significant bit first; the first trial also warms up, for
-* warmup from the supply ramp, and drops the first of its four decisions,
-* which comes before the comparator has settled (doc/failures.md, 17)
+* averager at the output common mode once the supplies are up
+stop when time = 2.2u
+tran 5n 2m 0 100n uic
+let vd = v(vddd)[length(time)-1]
+let base = floor(start_cm*1000)/1000
+let start_offset = start_cm - base
+alter vpb dc = $&base
+alter vpp dc = $&start_offset
+alter vpn dc = $&start_offset
+alter vpc dc = 1
+stop when time = 2.5u
+resume
+alter vpc dc = 0
+
+* search, most significant bit first. The first trial runs from warmup on,
+* its code set from the start, and drops the first of its four decisions
+* (doc/failures.md, 17). DEC changes just after each rising CLK edge and is
+* read 0.5 us before a block edge.
+let tnow = warmup + phase
+let cal_out = vector(32)*0
 let code = 0
 let bit = 16
 while bit > 0.5
@@ -51,34 +84,45 @@ while bit > 0.5
   let b2 = floor(trial/4) - 2*floor(trial/8)
   let b3 = floor(trial/8) - 2*floor(trial/16)
   let b4 = floor(trial/16)
-  if bit > 8
-    let tnow = warmup
-    stop when time = $&tnow
-    tran 5n 400u 0 100n uic
-    let vd = v(vddd)[length(time)-1]
-  else
+  if bit < 15
     alter v.xfix.vc0 dc = $&b0*$&vd
     alter v.xfix.vc1 dc = $&b1*$&vd
     alter v.xfix.vc2 dc = $&b2*$&vd
     alter v.xfix.vc3 dc = $&b3*$&vd
     alter v.xfix.vc4 dc = $&b4*$&vd
-    let tnow = tnow + 9u
-    stop when time = $&tnow
-    resume
   end
-  let tfrom = tnow - 5u
-  meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-  meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-  let mp = meanp
-  let mn = meann
-  alter vpp dc = $&mp
-  alter vpn dc = $&mn
+  let tfrom = tnow + 5u
+  let tnow = tnow + 10u
+  stop when time = $&tfrom
+  resume
+  let first = length(time) - 1
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let outd = v(outp) - v(outn)
+  let outc = (v(outp) + v(outn))/2
+  let span = time[first+1,last] - time[first,last-1]
+  let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+    echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+    quit 1
+  end
+  let mp = meanc + meand/2
+  let mn = meanc - meand/2
+  let cal_out[trial] = (mp - mn)*1e6
+  let cal_uv = cal_out[trial]
+
+  * averager preset, then the decisions
+  let preset_p = mp - base
+  let preset_n = mn - base
+  alter vpp dc = $&preset_p
+  alter vpn dc = $&preset_n
   alter vpc dc = 1
   let tstop = tnow + 0.3u
   stop when time = $&tstop
   resume
   alter vpc dc = 0
-  let cal_uv = (mp - mn)*1e6
   let high = 0
   let low = 0
   let decisions = 3
@@ -111,25 +155,91 @@ while bit > 0.5
 end
 let found_code = code
 let sat = (code lt 0.5) + (code gt 30.5)
-print found_code sat
+
+* CAL outputs at the found code and the next, one block each, read again
+* because the search's own reading of a code may come from its first trial
+let lower = found_code
+if lower > 30.5
+  let lower = 30
+end
+let pair = 0
+while pair < 1.5
+  let trial = lower + pair
+  let b0 = trial - 2*floor(trial/2)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b3 = floor(trial/8) - 2*floor(trial/16)
+  let b4 = floor(trial/16)
+  alter v.xfix.vc0 dc = $&b0*$&vd
+  alter v.xfix.vc1 dc = $&b1*$&vd
+  alter v.xfix.vc2 dc = $&b2*$&vd
+  alter v.xfix.vc3 dc = $&b3*$&vd
+  alter v.xfix.vc4 dc = $&b4*$&vd
+  let tfrom = tnow + 5u
+  let tnow = tnow + 10u
+  stop when time = $&tfrom
+  resume
+  let first = length(time) - 1
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let outd = v(outp) - v(outn)
+  let outc = (v(outp) + v(outn))/2
+  let span = time[first+1,last] - time[first,last-1]
+  let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+    echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+    quit 1
+  end
+  let mp = meanc + meand/2
+  let mn = meanc - meand/2
+  let cal_out[trial] = (mp - mn)*1e6
+  let cal_uv = cal_out[trial]
+  echo "code $&trial: CAL output $&cal_uv uV"
+  let pair = pair + 1
+end
+
+* CAL null between the pair, and the comparator offset that the found code
+* needs: a kept code c has a CAL output above -offset, the rejected code c + 1
+* one below it
+let cal_lower_uv = cal_out[lower]
+let cal_upper_uv = cal_out[lower + 1]
+let null_code = lower + 0.5
+if cal_lower_uv ne cal_upper_uv
+  let null_code = lower + cal_lower_uv/(cal_lower_uv - cal_upper_uv)
+end
+let code_error = found_code - null_code
+let search_error_uv = 0
+if (found_code > 0.5) & (-cal_out[found_code] > search_error_uv)
+  let search_error_uv = -cal_out[found_code]
+end
+if (found_code < 30.5) & (cal_out[found_code + 1] > search_error_uv)
+  let search_error_uv = cal_out[found_code + 1]
+end
+print found_code sat null_code code_error cal_lower_uv cal_upper_uv search_error_uv
 
 * normal mode: no input at the found code and then at code 12, then +10 mV
-* and -10 mV at the found code. Each step presets the averager to the value
-* predicted from the steps before and reads the output over the last period
-* of each 9 us block. After a 10 mV step the first block still reads 3.7% of
-* the step (doc/failures.md), so no offset is read after a signal step, and
-* the first step, which follows CAL, takes three blocks.
+* and -10 mV at the found code. Each block presets the averager to the
+* reading before it, the first block of a step to the value predicted from
+* the steps before, and reads the output over its last period. The first
+* step after CAL takes three blocks, the others two. After a 10 mV step the
+* first block still reads 3.7% of the step (doc/failures.md, 14), so no
+* offset is read after a signal step.
 alter v.xfix.vcal dc = 0
+let b0 = found_code - 2*floor(found_code/2)
+let b1 = floor(found_code/2) - 2*floor(found_code/4)
+let b2 = floor(found_code/4) - 2*floor(found_code/8)
+let b3 = floor(found_code/8) - 2*floor(found_code/16)
+let b4 = floor(found_code/16)
+let mp = (mp + mn)/2
+let mn = mp
+let settle_drift_uv = 0
 let step = 0
 while step < 3.5
   let blocks = 2
   if step = 0
     let blocks = 3
-    let b0 = code - 2*floor(code/2)
-    let b1 = floor(code/2) - 2*floor(code/4)
-    let b2 = floor(code/4) - 2*floor(code/8)
-    let b3 = floor(code/8) - 2*floor(code/16)
-    let b4 = floor(code/16)
   end
   if step = 1
     alter v.xfix.vc0 dc = 0
@@ -159,26 +269,71 @@ while step < 3.5
   end
   let block = 0
   while block < blocks - 0.5
-    alter vpp dc = $&mp
-    alter vpn dc = $&mn
+    let preset_p = mp - base
+    let preset_n = mn - base
+    alter vpp dc = $&preset_p
+    alter vpn dc = $&preset_n
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
     resume
     alter vpc dc = 0
-    let tfrom = tnow + 4u
-    let tnow = tnow + 9u
+    let tfrom = tnow + 5u
+    let tnow = tnow + 10u
+    stop when time = $&tfrom
+    resume
+    let first = length(time) - 1
     stop when time = $&tnow
     resume
-    meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-    meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-    let mp = meanp
-    let mn = meann
+    let last = length(time) - 1
+    let outd = v(outp) - v(outn)
+    let outc = (v(outp) + v(outn))/2
+    let span = time[first+1,last] - time[first,last-1]
+    let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+      echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+      quit 1
+    end
+    let mp = meanc + meand/2
+    let mn = meanc - meand/2
+    let block_uv = (mp - mn)*1e6
+    echo "step $&step block $&block: output $&block_uv uV"
     let block = block + 1
   end
   let mp$&step = mp
   let mn$&step = mn
   let out$&step = mp - mn
+
+  * review only: the offset reading held on, without presets
+  if step < 1.5
+    let block = 0
+    while block < hold_blocks - 0.5
+      let tfrom = tnow + 5u
+      let tnow = tnow + 10u
+      stop when time = $&tfrom
+      resume
+      let first = length(time) - 1
+      stop when time = $&tnow
+      resume
+      let last = length(time) - 1
+      let outd = v(outp) - v(outn)
+      let outc = (v(outp) + v(outn))/2
+      let span = time[first+1,last] - time[first,last-1]
+      let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+      let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+      if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+        echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+        quit 1
+      end
+      let drift_uv = (meand - out$&step)/20*1e6
+      echo "step $&step held block $&block: input-referred drift $&drift_uv uV"
+      if abs(drift_uv) > settle_drift_uv
+        let settle_drift_uv = abs(drift_uv)
+      end
+      let block = block + 1
+    end
+  end
   let step = step + 1
 end
 let gain = (out2 - out3)/20m
@@ -187,5 +342,8 @@ let offset_signed_uv = out0/gain*1e6
 let offset_uv = abs(offset_signed_uv)
 let offset_code12_uv = abs(out1/gain*1e6)
 print gain_db offset_signed_uv offset_uv offset_code12_uv
+if hold_blocks > 0.5
+  print settle_drift_uv
+end
 .endc
 .end

@@ -1,15 +1,13 @@
 * cmrr   common-mode rejection of the channel, quasi-static
 * ---------------------------------------------------------------------------
-* Common-mode steps of +-100 mV and differential steps of +-10 mV enter the
-* bridge outputs one after the other, each held for 12 us and read as the
-* mean of the output difference over its last period, at reltol 1e-3. The
-* servo answers the common-mode steps as it would on the chip. A 1 kHz tone
-* would need a whole millisecond of simulation; at 1 kHz the channel and its
-* servo are within a few percent of their DC response, so the steps stand in
-* for it.
+* Common-mode steps of +-100 mV and differential steps of +-10 mV stand in
+* for a 1 kHz tone, which would need a whole millisecond of simulation. At
+* 1 kHz the channel and its servo are within a few percent of their DC
+* response. The servo answers the common-mode steps as it would on the chip.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
+.csparam start_cm={0.595*vdd}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
@@ -17,18 +15,58 @@ VCM   cm 0 pwl(0 0 15u 0 15.1u 0.1 27u 0.1 27.1u -0.1 39u -0.1 39.1u 0)
 VSIG  sig 0 pwl(0 0 39u 0 39.1u 10m 51u 10m 51.1u -10m)
 xfix  sig cm vdd vddd outp outn dec fixture code=12
 
+.include $ROOT/spice/preset.spice
+
 .control
 save outp outn
 option reltol=1e-3
-tran 5n 63u 0 100n uic
-let out = v(outp) - v(outn)
-meas tran cm_high avg out from=22u to=27u
-meas tran cm_low avg out from=34u to=39u
-meas tran dm_high avg out from=46u to=51u
-meas tran dm_low avg out from=58u to=63u
+
+* averager at the output common mode once the supplies are up. Left to
+* recover from the ramp, its recharge current through the output low-pass
+* moved the common-mode readings of mismatch samples by up to 8 uV.
+stop when time = 2.2u
+tran 5n 65u 0 100n uic
+alter vpp dc = $&start_cm
+alter vpn dc = $&start_cm
+alter vpc dc = 1
+stop when time = 2.5u
+resume
+alter vpc dc = 0
+
+* last period of each 12 us level, integrated over the points between two
+* stops by the trapezoid rule; meas avg does not interpolate an edge between
+* two points and read some blocks off even between stops
+let level = 0
+while level < 3.5
+  let tfrom = 22u + 12u*level
+  let tnow = tfrom + 5u
+  stop when time = $&tfrom
+  resume
+  let first = length(time) - 1
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let out = v(outp) - v(outn)
+  let span = time[first+1,last] - time[first,last-1]
+  let level$&level = mean((out[first+1,last] + out[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+    echo "cmrr: a window edge at $&tfrom or $&tnow is not a time point"
+    quit 1
+  end
+  let level = level + 1
+end
+let cm_high = level0
+let cm_low = level1
+let dm_high = level2
+let dm_low = level3
 let dm_gain = (dm_high - dm_low)/20m
 let cm_gain = abs(cm_high - cm_low)/0.2
 let cmrr_db = 20*log10(dm_gain/cm_gain)
 print dm_gain cm_gain cmrr_db
+
+* output table for the means of each period
+set wr_singlescale
+set wr_vecnames
+wrdata cmrr.txt v(outp) v(outn)
 .endc
 .end

@@ -3,10 +3,11 @@
 * The top cell runs from PGOOD to DONE with no averager preset, as the logic
 * does its own waiting. The signal steps are timed from the expected DONE
 * (done_at, 610 periods after PGOOD), and the bench fails if DONE leaves the
-* output less than 50 us to settle before the offset is read. The offset is
-* the mean over the last two periods before the +10 mV step, and the gain
-* comes from the +10 mV and -10 mV steps, each read over the last two periods
-* of its hold.
+* output less than 50 us to settle before the offset is read. The output
+* difference is written out, and scripts/measure.py reads the offset as its
+* exact mean over the last two periods before the +10 mV step and the gain
+* from the +10 mV and -10 mV steps, each over the last two periods of its
+* hold (review/full_cal.toml).
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/catchop.spice
 .include $ROOT/spice/bridge.spice
@@ -32,6 +33,10 @@ VPG   pgood 0 pwl(0 0 {pgood_at} 0 {pgood_at + 2n} {vddd})
 VSIG  sigs 0 pwl(0 0 {step_at} 0 {step_at + 2n} 10m {step_at + hold} 10m {step_at + hold + 2n} -10m)
 RSIG  sigs sig 1k
 CSIG  sig 0 5p
+* window edges as breakpoints, so that each is a time point of the record
+VWIN  windows 0 pwl(0 0 {step_at - read_window} 1 {step_at + hold - read_window} 0 {stop_at - read_window} 1)
+RWIN  windows 0 1k
+
 xfix  sig 0 vdd vddd pgood outp outn cal code0 code1 code2 code3 code4 done sat dec fixture_top
 
 .control
@@ -88,18 +93,9 @@ while bit < 4.5
 end
 let sat = v(sat)[last] gt logic_mid
 
-* offset before the steps, then the gain
+* output difference for the offset and the gain
 let out_diff = v(outp) - v(outn)
-let offset_from = step_at - read_window
-let plus_from = step_at + hold - read_window
-let plus_to = step_at + hold
-let minus_from = stop_at - read_window
-meas tran out_zero avg out_diff from=$&offset_from to=$&step_at
-meas tran out_plus avg out_diff from=$&plus_from to=$&plus_to
-meas tran out_minus avg out_diff from=$&minus_from to=$&stop_at
-let gain = (out_plus - out_minus)/20m
-let gain_db = 20*log10(gain)
-let offset_uv = out_zero/gain*1e6
-print found_code done_ms sat gain_db offset_uv
+wrdata output.txt out_diff
+print found_code done_ms sat
 .endc
 .end

@@ -38,8 +38,24 @@ xpre   vap van pop pon az azb vref ipre vdd 0 preamp
 CLP   outp 0 10p
 CLN   outn 0 10p
 
-* the stored-offset nodes float in this phase
-.ic v(xpre.b1p)={0.591*vdd} v(xpre.b1n)={0.591*vdd} v(pop)={0.591*vdd} v(pon)={0.591*vdd}
+* preamplifier storage nodes, bench only
+* With auto-zero open these nodes have no DC path, so the DC matrix is
+* singular. 1 GOhm to VREF holds them within 0.1 mV of it against the switch
+* leakage at 85 C, and the resistors make no noise.
+RHB1P xpre.b1p vref 1e9 noisy=0
+RHB1N xpre.b1n vref 1e9 noisy=0
+RHOP  pop      vref 1e9 noisy=0
+RHON  pon      vref 1e9 noisy=0
+
+* operating-point hints
+* The OSDI models have no voltage limiting, so Newton from zero runs away in
+* the bias chain, the amplifier and servo loops and the preamplifier's tails.
+* Values are the typical operating point, written against VDD or VREF. Errors
+* of up to 30 mV in each of them still converge directly at every corner.
+.nodeset v(ibias)=1.052 v(xbias.pgate)={vdd-1.265} v(iamp)=0.887 v(iservo)=1.055 v(ipre)=0.922
++ v(xamp.xp)={vdd-0.959} v(xamp.xn)={vdd-0.959} v(aop)={0.591*vdd+0.015} v(aon)={0.591*vdd+0.015}
++ v(vref)={0.591*vdd} v(brb)={0.591*vdd-0.220} v(xservo.xo)=2.124 v(xservo.sg)=1.057
++ v(xpre.t1)={0.591*vdd-0.892} v(xpre.t2)={0.591*vdd-0.910}
 
 * resistor noise check, 10 kOhm each
 VRP   rpa 0 dc 0 ac 1

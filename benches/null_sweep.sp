@@ -1,8 +1,11 @@
 * null_sweep   channel offset against delay code, CAL or normal mode
 * ---------------------------------------------------------------------------
-* One run per mode and bridge. After a 10 us warm-up the code steps from
-* code_first to code_last; at each code the averager is preset twice to the
-* mean of the last period and the output difference is read over one period.
+* One run per mode and bridge. The averager is set to the output common mode
+* after the supply ramp, as in the cal bench, and after a 15 us warm-up the
+* code steps from code_first to code_last. At each code two blocks of two
+* periods run, each with the averager preset at its start to the reading
+* before it, at the cal bench's clock phase, and the output difference is
+* read over the last period, with both window edges on time points.
 * Figures are referred to the input with the nominal gain of 20. In CAL mode
 * the peak differential kick at the amplifier input is read too. A linear
 * interpolation between the two codes around the sign change gives the null,
@@ -15,11 +18,14 @@
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
 .param rbridge=4.3k cal_mode=0 pilot_double=0 spike_cap=0
-.param code_first=4 code_last=28 code_step=2
+.param code_first=4 code_last=28 code_step=2 warmup=15u phase=1.99u
 .csparam code_first={code_first}
 .csparam code_last={code_last}
 .csparam code_step={code_step}
 .csparam cal_mode={cal_mode}
+.csparam warmup={warmup}
+.csparam phase={phase}
+.csparam start_cm={0.595*vdd}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
@@ -38,14 +44,41 @@ CSPK  xfix.xdut.m xfix.xdut.ap {spike_cap}
 .control
 save outp outn vddd xfix.xdut.ap xfix.xdut.an
 option reltol=1e-3
-let tnow = 10u
-stop when time = $&tnow
-tran 5n 500u 0 100n uic
+
+* averager at the output common mode once the supplies are up
+stop when time = 2.2u
+tran 5n 2m 0 100n uic
 let vd = v(vddd)[length(time)-1]
-meas tran meanp avg v(outp) from=5u to=10u
-meas tran meann avg v(outn) from=5u to=10u
-let mp = meanp
-let mn = meann
+let base = floor(start_cm*1000)/1000
+let start_offset = start_cm - base
+alter vpb dc = $&base
+alter vpp dc = $&start_offset
+alter vpn dc = $&start_offset
+alter vpc dc = 1
+stop when time = 2.5u
+resume
+alter vpc dc = 0
+
+* warm-up, read over its last period
+let tnow = warmup + phase
+let tfrom = tnow - 5u
+stop when time = $&tfrom
+resume
+let first = length(time) - 1
+stop when time = $&tnow
+resume
+let last = length(time) - 1
+let outd = v(outp) - v(outn)
+let outc = (v(outp) + v(outn))/2
+let span = time[first+1,last] - time[first,last-1]
+let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+  echo "null_sweep: a window edge at $&tfrom or $&tnow is not a time point"
+  quit 1
+end
+let mp = meanc + meand/2
+let mn = meanc - meand/2
 
 let code = code_first
 let count = 0
@@ -67,21 +100,34 @@ while code < code_last + 0.5
   alter v.xfix.vc3 dc = $&b3*$&vd
   alter v.xfix.vc4 dc = $&b4*$&vd
   repeat 2
-    alter vpp dc = $&mp
-    alter vpn dc = $&mn
+    let preset_p = mp - base
+    let preset_n = mn - base
+    alter vpp dc = $&preset_p
+    alter vpn dc = $&preset_n
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
     resume
     alter vpc dc = 0
-    let tfrom = tnow + 4u
-    let tnow = tnow + 9u
+    let tfrom = tnow + 5u
+    let tnow = tnow + 10u
+    stop when time = $&tfrom
+    resume
+    let first = length(time) - 1
     stop when time = $&tnow
     resume
-    meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-    meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-    let mp = meanp
-    let mn = meann
+    let last = length(time) - 1
+    let outd = v(outp) - v(outn)
+    let outc = (v(outp) + v(outn))/2
+    let span = time[first+1,last] - time[first,last-1]
+    let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+      echo "null_sweep: a window edge at $&tfrom or $&tnow is not a time point"
+      quit 1
+    end
+    let mp = meanc + meand/2
+    let mn = meanc - meand/2
   end
   let input_uv = (mp - mn)/20*1e6
   if cal_mode > 0.5

@@ -1,17 +1,22 @@
 * step_tail   offsets before and after +-10 mV steps, three blocks a step
 * ---------------------------------------------------------------------------
-* Design-review run, outside the sign-off. Normal mode from a 10 us warm-up,
-* six steps of three 9 us blocks each: code 14 with no input, code 12 with no
-* input, +10 mV and -10 mV at code 14, then code 12 and code 14 with no
-* input. Each block presets the averager to the mean of the block before (the
-* first block of a signal step to the predicted value) and prints the input-
-* referred output over its last 5 us. settled_uv is the third block at code
-* 12 before the signal steps, tail_uv the second block at code 12 after them
-* minus settled_uv.
+* Design-review run, outside the sign-off. Normal mode from the cal bench's
+* start (averager at the output common mode after the ramp, 15 us warm-up),
+* six steps of three 10 us blocks each: code 14 with no input, code 12 with
+* no input, +10 mV and -10 mV at code 14, then code 12 and code 14 with no
+* input. Each block presets the averager at the cal bench's clock phase to
+* the mean of the block before (the first block of a signal step to the
+* predicted value) and prints the input-referred output over its last
+* period, with both window edges on time points. settled_uv is the third
+* block at code 12 before the signal steps, tail_uv the second block at code
+* 12 after them minus settled_uv.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
-.param rbridge=4.3k
+.param rbridge=4.3k warmup=15u phase=1.99u
+.csparam warmup={warmup}
+.csparam phase={phase}
+.csparam start_cm={0.595*vdd}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
@@ -25,14 +30,41 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=14 cal=0 rbridge={rbridge}
 .control
 save outp outn dec vddd
 option reltol=1e-3
-let tnow = 10u
-stop when time = $&tnow
-tran 5n 400u 0 100n uic
+
+* averager at the output common mode once the supplies are up
+stop when time = 2.2u
+tran 5n 2m 0 100n uic
 let vd = v(vddd)[length(time)-1]
-meas tran meanp avg v(outp) from=5u to=10u
-meas tran meann avg v(outn) from=5u to=10u
-let mp = meanp
-let mn = meann
+let base = floor(start_cm*1000)/1000
+let start_offset = start_cm - base
+alter vpb dc = $&base
+alter vpp dc = $&start_offset
+alter vpn dc = $&start_offset
+alter vpc dc = 1
+stop when time = 2.5u
+resume
+alter vpc dc = 0
+
+* warm-up, read over its last period
+let tnow = warmup + phase
+let tfrom = tnow - 5u
+stop when time = $&tfrom
+resume
+let first = length(time) - 1
+stop when time = $&tnow
+resume
+let last = length(time) - 1
+let outd = v(outp) - v(outn)
+let outc = (v(outp) + v(outn))/2
+let span = time[first+1,last] - time[first,last-1]
+let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+  echo "step_tail: a window edge at $&tfrom or $&tnow is not a time point"
+  quit 1
+end
+let mp = meanc + meand/2
+let mn = meanc - meand/2
 let step = 0
 while step < 5.5
   if step = 1
@@ -62,21 +94,34 @@ while step < 5.5
   end
   let block = 0
   while block < 2.5
-    alter vpp dc = $&mp
-    alter vpn dc = $&mn
+    let preset_p = mp - base
+    let preset_n = mn - base
+    alter vpp dc = $&preset_p
+    alter vpn dc = $&preset_n
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
     resume
     alter vpc dc = 0
-    let tfrom = tnow + 4u
-    let tnow = tnow + 9u
+    let tfrom = tnow + 5u
+    let tnow = tnow + 10u
+    stop when time = $&tfrom
+    resume
+    let first = length(time) - 1
     stop when time = $&tnow
     resume
-    meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-    meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-    let mp = meanp
-    let mn = meann
+    let last = length(time) - 1
+    let outd = v(outp) - v(outn)
+    let outc = (v(outp) + v(outn))/2
+    let span = time[first+1,last] - time[first,last-1]
+    let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+      echo "step_tail: a window edge at $&tfrom or $&tnow is not a time point"
+      quit 1
+    end
+    let mp = meanc + meand/2
+    let mn = meanc - meand/2
     let o = (mp - mn)/20*1e6
     echo "step $&step: $&o uV"
     if step = 1

@@ -11,11 +11,16 @@ catchop amplifies the output of a resistive Wheatstone-bridge microphone
 (2 to 8 kOhm arms) by 26 dB with a residual input offset below 20 uV. The
 bridge signal is chopped at 200 kHz by a transmission-gate modulator,
 amplified by a two-stage difference-differential amplifier (DDA) with a
-closed-loop gain of 21, shaped by a 49 ns low-pass and demodulated by a clock
-that a 5-bit delay line holds back by 51 to 202 ns. When the demodulator
+closed-loop gain of 21, shaped by a low-pass of 12 kOhm and 5 pF per side
+and demodulated by a clock that a 5-bit delay line holds back by 51 to
+202 ns. The shaper is 60 ns as designed and 48.7 ns as fitted to its step
+response at typical (scripts/model_params.py at commit 84053e1, as
+recorded in tests/cases/model_tt.params). When the demodulator
 switches at the median of the chain's response to a modulator edge, the
-modulator's spikes cancel after demodulation. A first-order low-pass near
-75 kHz follows the demodulator. A servo feeds the bridge with 100 uA and
+modulator's spikes cancel after demodulation. A first-order low-pass of
+44 kOhm and 26 pF per side follows the demodulator. With the 10 pF load it
+is 100 kHz as designed, and its time constant fitted to the step of
+demodulator, low-pass and load in the same run is 2.15 us (74 kHz). A servo feeds the bridge with 100 uA and
 holds its common mode at VDD/2 + 0.3 V.
 
 The delay is set at power-up. The search logic runs the modulator in a

@@ -206,7 +206,7 @@ The findings and their present coverage are listed in the following table.
        (doc/failures.md, 11). A CMRR stretch row with three mismatch
        samples at typical.
      - averager_load row (1.3% at most); cmrr_mismatch stretch row.
-   * - 16
+   * - A1
      - After a supply ramp the averager's outputs sit near 0.9 V, 1 V below
        the output common mode, and reach only 1.41 V at 30 us and 1.65 V at
        60 us (supply bench at every crossing on the working tree of
@@ -216,10 +216,11 @@ The findings and their present coverage are listed in the following table.
        near 17 us.
      - minor
      - No circuit change. The shift is common mode and equal on both sides
-       to four digits, and the cal bench presets the averager after
-       start-up. The search logic waits 128 periods (640 us) after
+       to four digits. The search logic waits 128 periods (640 us) after
        power-good before its first trial, well inside the 4 ms of
-       cal_time.
+       cal_time. The cal bench presets the averager right after the supply
+       ramp, because its recovery also held VREF and the CAL output off
+       their settled values for some 50 us (finding 17).
      - Waveform of the supply bench over 60 us at typical (vap, van, outp,
        outn); cal_time on the model with the logic (3.05 ms at every
        corner); the full calibration on transistors, whose first decision
@@ -236,6 +237,79 @@ The findings and their present coverage are listed in the following table.
        all. Outline and pins are unchanged.
      - Couplings in build/extracted/chopper_in.spice; offset rows on the
        extracted netlists.
+   * - 16
+     - One-period means of the output taken with ``meas tran avg``, whose
+       window start fell between time points, erred by about 1% of the
+       chopping ripple (33 mV peak to peak on mismatch sample 10001 at
+       typical), and one run read code 12 twice as 2.21 and 0.30 uV.
+     - blocker
+     - Every mean of the output is the trapezoid over the simulator's own
+       points between two stops at the window edges, taken in the bench,
+       with the difference and the common mode apart. No bench takes an
+       output mean with ``meas avg`` (doc/failures.md, 27).
+     - review-settle (section 3.4): settled readings agree within 0.02 uV
+       over 150 us; offset and CMRR rows of the .ci/run in README,
+       section 3.
+   * - 17
+     - The cal bench read its first trial from 5 us on, while the channel
+       still settled from its supply ramp. Seed 777 at fast read +7 uV at
+       trial 16, kept the bit and returned code 16 against a CAL null near
+       14.6.
+     - major
+     - The averager is preset to the output common mode right after the
+       supply ramp, which settles VREF and the CAL output within about
+       20 us, and the first trial is read over 21.99 to 26.99 us
+       (doc/failures.md, 28).
+     - search_4k3, search_2k, search_8k and search_nominal rows;
+       review-early-start and review-seed (section 3.4).
+   * - 18
+     - The output ripple (33 and 6.4 mV peak to peak on two samples at
+       typical) is in no row and no datasheet line.
+     - major
+     - Open. The ripple, with the DDA's output offset beside it, is to be
+       measured on every mismatch sample and corner with the THD, PSRR and
+       drift figures of the datasheet.
+     - Not covered yet.
+   * - 19
+     - A later search start and exact reads add CPU to a run that already
+       takes most of the 150 CPU minutes, before the drawn leaves add
+       theirs.
+     - blocker
+     - The averager's slow start-up state is preset rather than simulated
+       (5 us more warm-up instead of some 50 us), and reads cost no extra
+       simulated time. Each bench's share is given in the README.
+     - README, section 6.
+   * - 20
+     - The fixture and benches name device-internal nodes of leaves that are
+       to be drawn (the averager's and the output low-pass's capacitor
+       plates, xavg.mp, xpre.b1p, xdelay.r, t1, h3, h4), which an extracted
+       netlist would not have.
+     - blocker
+     - Open. Belongs to the drawing of those leaves: the benches are to name
+       only labelled nets, and the build is to fail when an extracted
+       netlist lacks one.
+     - Not covered yet; no leaf that a bench names inside has been drawn.
+   * - 21
+     - A found-code row that requires the last code with a positive CAL
+       output fails a working comparator, whose offset (-64 to +48 uV on
+       three samples) spans a third of a code.
+     - major
+     - The rows bound the smallest comparator offset that explains the
+       found code, against the CAL outputs read at it and at the next code
+       in the same run, by the comparator's budget of 200 uV.
+     - search rows at every corner and sample of the offset rows;
+       review-early-start shows the seed-777 case failing them.
+   * - 22
+     - The averager preset landed at a new clock phase in every 9 us block
+       and left up to 0.8 mV on the averager's first node, so successive
+       blocks could not agree within 0.1 uV.
+     - major
+     - Blocks of two periods with every edge 1.99 us after a rising CLK
+       edge. A preset closes there and opens 0.3 us later, where the
+       ripple on the averager's first node crosses its mean (2.29 us at
+       typical, 2.18 at fast, 2.37 at slow). Preset levels are set as a
+       difference from a round base, since ``alter`` takes six digits.
+     - review-settle (section 3.4).
 
 3. Review runs
 ==============

@@ -101,6 +101,54 @@ def period_mean(time, value, period, start, count):
     return float(np.mean(samples))
 
 
+def exact_mean(time, value, start, end):
+    """Trapezoidal mean over [start, end] on the simulator's own points."""
+    if not end > start:
+        raise MeasureError("window %g..%g s is empty or reversed" % (start, end))
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise MeasureError("window %g..%g s lies outside the run (%g..%g s)" % (start, end, time[0], time[-1]))
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not rise")
+
+    # window edges interpolated onto the record
+    start, end = max(start, time[0]), min(end, time[-1])
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("window %g..%g s holds a value that is not finite" % (start, end))
+
+    area = np.sum(np.diff(grid) * (samples[1:] + samples[:-1])) / 2
+    return float(area / (end - start))
+
+
+def period_means(time, value, period, start, end=None):
+    """Mean of each whole period from start up to end (default the end of the run)."""
+    if not period > 0:
+        raise MeasureError("period must be positive, got %g" % period)
+    if end is None:
+        end = time[-1]
+    count = int(math.floor((end - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError("no whole period of %g s in %g..%g s" % (period, start, end))
+    return [(start + index * period,
+             exact_mean(time, value, start + index * period, start + (index + 1) * period))
+            for index in range(count)]
+
+
+def offset_and_gain(time, value, zero, plus, minus, step):
+    """Input-referred offset (V) and gain from exact means over the windows
+    (start, end) with no input, +step and -step at the input."""
+    if not step > 0:
+        raise MeasureError("input step must be positive, got %g" % step)
+    level = {name: exact_mean(time, value, *span) for name, span in (("zero", zero), ("plus", plus), ("minus", minus))}
+    gain = (level["plus"] - level["minus"]) / (2 * step)
+    if not gain > 0:
+        raise MeasureError("the output does not follow the input steps (gain %g)" % gain)
+    return level["zero"] / gain, gain, level
+
+
 def settle_time(time, value, tolerance, final=None, start=0.0):
     """Time from start after which the value stays within tolerance of its final value."""
     if final is None:
@@ -143,22 +191,26 @@ def parse_span(text):
 
 
 def difference(table, positive, negative):
+    if not negative:
+        return column(table, positive)
     return column(table, positive) - column(table, negative)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["tone", "bandwidth", "startup"])
+    parser.add_argument("kind", choices=["tone", "bandwidth", "startup", "means", "offset"])
     parser.add_argument("table")
     parser.add_argument("--name", required=True, help="figure name to print")
     parser.add_argument("--positive", default="v(outp)")
-    parser.add_argument("--negative", default="v(outn)")
+    parser.add_argument("--negative", default="v(outn)", help="empty for a table that holds the difference")
     parser.add_argument("--freq", type=float, nargs="+")
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--length", type=float)
     parser.add_argument("--amp", type=float, nargs="+")
     parser.add_argument("--tolerance", nargs="+", help="column=volts, for startup")
-    parser.add_argument("--window", nargs="+", help="label=start:end in seconds, for startup")
+    parser.add_argument("--window", nargs="+", help="label=start:end in seconds, for startup and means")
+    parser.add_argument("--period", type=float, help="seconds, for the means of each period")
+    parser.add_argument("--step", type=float, help="volts at the input, for offset")
     arguments = parser.parse_args(argv)
 
     path = arguments.table
@@ -174,6 +226,26 @@ def main(argv=None):
         elif arguments.kind == "bandwidth":
             value = difference(table, arguments.positive, arguments.negative)
             figure = bandwidth_hz(time, value, arguments.freq, arguments.amp[0], arguments.start, arguments.length) / 1e3
+        elif arguments.kind == "means":
+            value = difference(table, arguments.positive, arguments.negative)
+            windows = [parse_pair(item, parse_span) for item in arguments.window or []]
+            if not windows:
+                raise MeasureError("means needs --window label=start:end")
+            for label, (start, end) in windows:
+                if arguments.period is not None:
+                    for index, (_, mean) in enumerate(period_means(time, value, arguments.period, start, end), 1):
+                        lines.append("%s_%s_%d = %.9g" % (arguments.name, label, index, mean))
+                lines.append("%s_%s = %.9g" % (arguments.name, label, exact_mean(time, value, start, end)))
+            figure = None
+        elif arguments.kind == "offset":
+            value = difference(table, arguments.positive, arguments.negative)
+            windows = dict(parse_pair(item, parse_span) for item in arguments.window or [])
+            if sorted(windows) != ["minus", "plus", "zero"] or arguments.step is None:
+                raise MeasureError("offset needs --step and --window zero=, plus= and minus=start:end")
+            offset, gain, level = offset_and_gain(time, value, windows["zero"], windows["plus"], windows["minus"], arguments.step)
+            lines = ["out_%s = %.9g" % (name, level[name]) for name in ("zero", "plus", "minus")]
+            lines.append("gain_db = %.9g" % (20 * math.log10(gain)))
+            figure = offset * 1e6
         else:
             tolerances = dict(parse_pair(item, float) for item in arguments.tolerance or [])
             windows = dict(parse_pair(item, parse_span) for item in arguments.window or [])
@@ -194,7 +266,8 @@ def main(argv=None):
         return 1
     for line in lines:
         print(line)
-    print("%s = %.6g" % (arguments.name, figure))
+    if figure is not None:
+        print("%s = %.6g" % (arguments.name, figure))
     return 0
 
 

@@ -5,9 +5,15 @@
 * to presetp and presetn while presetc is high; presetc comes through 1 kOhm
 * and 10 pF, so the switches close and open over about 30 ns. A bench sets
 * the levels with alter vpp, vpn and vpc.
+*
+* alter takes a value through a control variable, which keeps six digits, so
+* a level near 1.96 V would land on a 10 uV grid. A bench that needs finer
+* levels sets a round base with vpb once and alters vpp and vpn by the
+* difference from it.
 
-VPP   presetp 0 0
-VPN   presetn 0 0
+VPB   presetb 0 0
+VPP   presetp presetb 0
+VPN   presetn presetb 0
 VPC   presetcs 0 0
 RPC   presetcs presetc 1k
 CPC   presetc 0 10p

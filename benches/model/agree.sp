@@ -1,13 +1,17 @@
 * agree   calibration-mode offset at five codes on transistors, for the model
 * ---------------------------------------------------------------------------
 * Reference for the model's agreement row, nominal devices at one corner.
-* After a 10 us warm-up in CAL the code steps through codes 8 to 16 in steps
-* of 2. At each code the averager is preset to the mean of the last period
-* and the output difference is read over the last 5 us of a 12 us block, by
-* which time the output low-pass has settled to about 1%. Normal mode at code
-* 12 then gives the gain from +10 mV and -10 mV, two 9 us blocks each, and
-* every offset is referred to the input with that one gain, as the model's
-* are. The run uses reltol 1e-3, as the cal bench does.
+* The averager is set to the output common mode after the supply ramp, as
+* in the cal bench, and after a 15 us warm-up in CAL the code steps through
+* codes 8 to 16 in steps of 2. Each code runs a block of three periods with
+* the averager preset at its start to the reading before it, and the output
+* difference is read over the last period, by which time the output
+* low-pass has settled to well under 1%. Normal mode at code 12 then gives
+* the gain from +10 mV and -10 mV, two blocks of two periods each, and every
+* offset is referred to the input with that one gain, as the model's are.
+* Block edges and presets follow the cal bench's clock phase, and every
+* mean is the trapezoid over the points between two stops. The run uses
+* reltol 1e-3, as the cal bench does.
 *@include header
 *@include netlist
 *@include spice/catchop_analog.spice
@@ -20,20 +24,51 @@ VSIGS sigs 0 0
 RSIG  sigs sig 1k
 CSIG  sig 0 5p
 xfix  sig 0 vdd vddd outp outn dec fixture code=8 cal=1 rbridge=4.3k
+.param warmup=15u phase=1.99u
+.csparam warmup={warmup}
+.csparam phase={phase}
+.csparam start_cm={0.595*vdd}
 
 *@include spice/preset.spice
 
 .control
 save outp outn vddd
 option reltol=1e-3
-let tnow = 10u
-stop when time = $&tnow
-tran 5n 300u 0 100n uic
+
+* averager at the output common mode once the supplies are up
+stop when time = 2.2u
+tran 5n 2m 0 100n uic
 let vd = v(vddd)[length(time)-1]
-meas tran meanp avg v(outp) from=5u to=10u
-meas tran meann avg v(outn) from=5u to=10u
-let mp = meanp
-let mn = meann
+let base = floor(start_cm*1000)/1000
+let start_offset = start_cm - base
+alter vpb dc = $&base
+alter vpp dc = $&start_offset
+alter vpn dc = $&start_offset
+alter vpc dc = 1
+stop when time = 2.5u
+resume
+alter vpc dc = 0
+
+* warm-up, read over its last period
+let tnow = warmup + phase
+let tfrom = tnow - 5u
+stop when time = $&tfrom
+resume
+let first = length(time) - 1
+stop when time = $&tnow
+resume
+let last = length(time) - 1
+let outd = v(outp) - v(outn)
+let outc = (v(outp) + v(outn))/2
+let span = time[first+1,last] - time[first,last-1]
+let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+  echo "agree: a window edge at $&tfrom or $&tnow is not a time point"
+  quit 1
+end
+let mp = meanc + meand/2
+let mn = meanc - meand/2
 
 * calibration mode, codes 8 to 16
 let code = 8
@@ -48,21 +83,34 @@ while code < 16.5
   alter v.xfix.vc2 dc = $&b2*$&vd
   alter v.xfix.vc3 dc = $&b3*$&vd
   alter v.xfix.vc4 dc = $&b4*$&vd
-  alter vpp dc = $&mp
-  alter vpn dc = $&mn
+  let preset_p = mp - base
+  let preset_n = mn - base
+  alter vpp dc = $&preset_p
+  alter vpn dc = $&preset_n
   alter vpc dc = 1
   let tstop = tnow + 0.3u
   stop when time = $&tstop
   resume
   alter vpc dc = 0
-  let tfrom = tnow + 7u
-  let tnow = tnow + 12u
+  let tfrom = tnow + 10u
+  let tnow = tnow + 15u
+  stop when time = $&tfrom
+  resume
+  let first = length(time) - 1
   stop when time = $&tnow
   resume
-  meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-  meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-  let mp = meanp
-  let mn = meann
+  let last = length(time) - 1
+  let outd = v(outp) - v(outn)
+  let outc = (v(outp) + v(outn))/2
+  let span = time[first+1,last] - time[first,last-1]
+  let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+    echo "agree: a window edge at $&tfrom or $&tnow is not a time point"
+    quit 1
+  end
+  let mp = meanc + meand/2
+  let mn = meanc - meand/2
   let out$&code = mp - mn
   let code = code + 2
 end
@@ -86,21 +134,34 @@ while level > -1.5
     let mn = mn + 0.2
   end
   repeat 2
-    alter vpp dc = $&mp
-    alter vpn dc = $&mn
+    let preset_p = mp - base
+    let preset_n = mn - base
+    alter vpp dc = $&preset_p
+    alter vpn dc = $&preset_n
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
     resume
     alter vpc dc = 0
-    let tfrom = tnow + 4u
-    let tnow = tnow + 9u
+    let tfrom = tnow + 5u
+    let tnow = tnow + 10u
+    stop when time = $&tfrom
+    resume
+    let first = length(time) - 1
     stop when time = $&tnow
     resume
-    meas tran meanp avg v(outp) from=$&tfrom to=$&tnow
-    meas tran meann avg v(outn) from=$&tfrom to=$&tnow
-    let mp = meanp
-    let mn = meann
+    let last = length(time) - 1
+    let outd = v(outp) - v(outn)
+    let outc = (v(outp) + v(outn))/2
+    let span = time[first+1,last] - time[first,last-1]
+    let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+    if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+      echo "agree: a window edge at $&tfrom or $&tnow is not a time point"
+      quit 1
+    end
+    let mp = meanc + meand/2
+    let mn = meanc - meand/2
   end
   if level > 0
     let high = mp - mn

@@ -3,9 +3,9 @@
 catchop is a chopper-stabilized instrumentation front end for the resistive
 Wheatstone-bridge microphone of a sensor chip in IHP SG13G2. The bridge
 signal is chopped at 200 kHz, amplified by a difference-differential
-amplifier (DDA) with a closed-loop gain near 21, shaped by a 60 ns low-pass
-and demodulated by a clock that a 5-bit delay line holds back by the median
-of the chain's spike response. At that delay the modulator's spikes cancel
+amplifier (DDA) with a closed-loop gain near 21, shaped by a low-pass
+designed for 60 ns and demodulated by a clock that a 5-bit delay line holds
+back by the median of the chain's spike response. At that delay the modulator's spikes cancel
 after demodulation. The delay is found at power-up by a successive-
 approximation search that runs the modulator in a calibration mode (CAL)
 with a known pilot spike and reads a comparator behind a 5 kHz averager. A
@@ -39,9 +39,9 @@ doc/full_calibration.rst.
 | servo | 100 uA bridge feed, common-mode sense on split gates, bottom sink, VREF divider |
 | chopper_in | four modulator gates, static bridge switches, R_cal branches, 33 fF pilot, 1 pF input capacitors (drawn) |
 | amp | two-stage Miller DDA, CMFB on the whole first-stage load, rppd divider (1 + Rf/Rg = 21.2) (drawn) |
-| shaper | 12 kOhm and 5 pF per side, 60 ns |
+| shaper | 12 kOhm and 5 pF per side, 60 ns as designed, 48.7 ns fitted to its step at typical (tests/cases/model_tt.params) |
 | chopper_out | four demodulator gates |
-| outlpf | 44 kOhm and 26 pF per side, with the 10 pF load about 100 kHz |
+| outlpf | 44 kOhm and 26 pF per side, with the 10 pF load 100 kHz as designed, 74 kHz (2.15 us) fitted to the step of demodulator, low-pass and load at typical (the same file) |
 | delay_line | one ramp reset on each clock edge, current from VDD over rppd, five binary cap_cmim loads |
 | phase_gen | modulator, demodulator, comparator and auto-zero phases, pilot drive |
 | level_up | VDDD to VDD shifter for CLK, under 0.5 ns of duty distortion |
@@ -240,13 +240,18 @@ chopper_in that share gate, bulk, length and source and drain nets, and
 keeps every extracted capacitor (doc/failures.md, 18). The channel benches
 simulate those merged netlists.
 
-The sign-off notes that the operating points of amp_loop, noise and
-avg_load converged only through a fallback. In their logs of that run both
-kinds of gmin stepping fail; amp_loop then converges by source stepping,
-and noise and avg_load by ngspice's transient operating point. In avg_load
-the preamplifier's offset-storage nodes float with auto-zero open, as in the
-channel. The node that stops the direct solution of noise has not been
-traced yet.
+noise and avg_load tie the preamplifier's storage nodes to VREF through
+1 GOhm bench resistors, because with auto-zero open these nodes have no DC
+path. noise, amp_loop and avg_load preset a few nodes with .nodeset values
+from the typical operating point, and their operating points converge
+directly at every corner (doc/failures.md, 26).
+
+Every mean of the output is taken over whole periods between two stops of
+the simulator, so that both window edges are time points, and integrated
+over the simulator's points by the trapezoid rule in the bench, with the
+difference and the common mode taken apart. ngspice's `meas avg` misread
+the rippled output of a mismatch sample (doc/failures.md, 27). The full
+calibration writes its output and scripts/measure.py reads it the same way.
 
 The benches depart from the plan in the following ways, each for the reason
 given.
@@ -264,15 +269,32 @@ given.
   static phase sources, read near 200 kHz, where chopping takes the noise
   from. The bridge arms are silent.
 - cmrr applies +-100 mV common-mode and +-10 mV differential steps instead of
-  a 1 kHz tone, which would need a millisecond of simulation per corner. Each
-  level is held 12 us and read over its last period, while the averager still
-  loads the output, so the differential gain reads about 1 dB low.
+  a 1 kHz tone, which would need a millisecond of simulation per corner. The
+  averager is preset to the output common mode after the supply ramp, as in
+  cal. Each level is held 12 us and read over its last period, while the
+  averager still charges, so the differential gain reads a little low. The
+  common-mode levels are a few uV at the output, near the resolution of a
+  run at reltol 1e-3, so the nominal CMRR figures say only that CMRR lies
+  far above the limit. The post-processing prints the mean of each period
+  of every level.
 - cal follows the search in one continuous run per sample: three decisions a
   bit instead of 32, with the averager preset to the mean of the last period
   by bench conductances that close over about 30 ns (spice/preset.spice)
-  instead of 64 periods of settling. Normal mode presets the averager to the
-  value predicted from the steps before, and reads both offsets before the
-  +-10 mV steps, whose tail lasts beyond one block (doc/failures.md, 14).
+  instead of 64 periods of settling. The run is cut into blocks of two
+  periods, every block edge 1.99 us after a rising CLK edge, and each
+  preset opens 0.3 us after a block edge, where the ripple on the
+  averager's first node crosses its mean, so that every preset leaves the
+  same small residue. Instead of the logic's 128 periods of waiting, the
+  averager is preset to the output common mode right after the supply ramp,
+  which settles VREF and the CAL output within about 20 us, and the first
+  trial is read over 21.99 to 26.99 us (doc/failures.md, 28). After the
+  search the CAL output is read again at the found code and the next one,
+  which gives the CAL null and the comparator offset that the found code
+  implies (search rows). Normal mode presets the averager to the value
+  predicted from the steps before, reads the offset in the third block
+  after CAL, 25 to 30 us after the change, and reads both offsets before
+  the +-10 mV steps, whose tail lasts beyond one block (doc/failures.md,
+  14).
 - startup clamps the amplifier outputs to each rail through 10 Ohm bench
   conductances at 60 and 95 us.
 - delay_line is one ramp shared by both clock edges rather than an even chain

@@ -267,7 +267,7 @@ fixture lost within 100 ns: the preamplifier's input PMOS drains clamp the
 averager outputs to its unpowered n-well during the ramp. The shift is
 common mode only and the cal bench presets the averager after start-up, so
 no circuit changed. The fixture says so, and the search logic must wait
-about 100 us after power-good (finding 16 of doc/design_review.rst).
+about 100 us after power-good (finding A1 of doc/design_review.rst).
 
 ## 23. Full calibration: time step too small at code 0
 
@@ -309,3 +309,72 @@ took 96 CPU s a corner, 4.8 CPU minutes of the sign-off. It now runs one
 continuous transient with one clock period per code, set between edges,
 under the fixture's time-step bounds, and takes 43 s at typical. Its figures
 at typical moved by at most 0.03 ns (duty error 0.13 against 0.11 ns).
+
+## 26. noise, amp_loop, avg_load: operating point only through fallbacks
+
+With auto-zero open the preamplifier's second-stage gates and outputs have
+no DC path, so the DC matrix of noise and avg_load was singular, and the .ic
+on those nodes did not hold them. ngspice fell back to a 10 us transient
+operating point, which left the averager outputs near 0.13 V and the
+preamplifier's input pair off, so .noise and .ac ran at a wrong bias point.
+The OSDI models also have no voltage limiting, so Newton from zero ran away
+in the bias chain and in the loops of the amplifier, servo and
+preamplifier, which alone sent amp_loop to source stepping. The benches now
+tie those storage nodes to VREF through noiseless 1 GOhm resistors, which
+hold them within 0.1 mV against the switch leakage at 85 C, and preset 2 to
+15 nodes with .nodeset values from the typical operating point, written
+against VDD or VREF. Every operating point of the three benches converges
+directly at tt, slow and fast. No figure moved by more than 0.02 points of
+averager load, and the noise density by less than 0.001 nV/rtHz
+(`signoff sim` of each bench before and after, at the three corners).
+
+## 27. Offset and CMRR benches: the mean of a period read wrong
+
+On a mismatch sample the DDA's own offset is DC at its output, the
+demodulator turns it into a 200 kHz square wave, and the output low-pass
+passes most of it: 33 mV peak to peak at the output of sample 10001 of
+seed 1 at typical, 6.4 mV on 10002. The cal, null_sweep, step_tail and cmrr
+benches read the output as `meas tran avg` over one period, and that read
+was wrong in three ways.
+
+- `meas avg` does not interpolate a window edge that falls between two time
+  points, which cost about 1% of the ripple. The cal bench's 9 us blocks
+  put the window start at a new place every time, so its one-period
+  readings jumped by 5 to 12 uV (input-referred) from block to block, and
+  one run of the .ci/run of be9f3f0 read code 12 twice as +2.21 and
+  0.30 uV.
+- Its result keeps seven digits, 1 uV at an output near 2 V, which is
+  0.05 uV at the input. The offsets of that .ci/run are all multiples of
+  it.
+- With stops at both edges it still read some blocks off. In a
+  review-settle run with `meas avg`, the held readings of sample 10001
+  read 1.13 to 1.15 uV low in 7 of 30 blocks and 4.8 and 9.3 uV low in two
+  more, and those of sample 10002 0.22 and 0.65 uV high in the same
+  blocks, about 7e-4 of each sample's ripple. The trapezoid over the
+  points between the same stops, in the run that replaced it, kept every
+  held block within 0.021 uV. With a breakpoint instead of a
+  stop at the end, it also ran on past the window's end on a small deck.
+
+The averager preset, applied every 9 us, also landed at a new clock phase
+each time and left a residue on the averager's first node that followed
+that phase, and `alter` set each preset level to six digits, 10 uV near
+1.96 V.
+
+Every mean of the output is now the trapezoid over the simulator's own
+points between two stops at the window edges, computed in the bench, with
+the difference and the common mode taken apart. Blocks are two periods long
+with every edge 1.99 us after a rising CLK edge, and a preset closes at a
+block edge and opens 0.3 us later, where the ripple on the averager's first
+node crosses its mean. Preset levels are set as a difference from a round
+base. The full calibration writes its output difference, and
+scripts/measure.py reads its offset and gain from it.
+
+The figures that came from the old reading were, in the .ci/run of 8b598b9:
+residual offsets of 0.70, 2.21 and 2.21 uV at typical, 1.17, 0.25 and
+0.51 uV at slow and 1.60, 2.65 and 1.89 uV at fast (4.3 kOhm), 0.55, 2.31
+and 1.05 uV at 2 kOhm and 0.91, 2.27 and 2.46 uV at 8 kOhm, and a CMRR with
+mismatch of 94.2, 96.3 and 99.3 dB. review-mismatch gave a normal-mode
+scatter of 2.25 to 11.5 uV over codes 8 to 22, review-clock +0.90 and
++1.01 uV against -1.36 and -0.91 uV, and the full calibration -0.106 and
++0.057 uV. The figures that replace them are in the README, section 3, and
+doc/design_review.rst, sections 3.4 and 4.
