@@ -44,7 +44,7 @@ channel: netlists layouts
 	signoff sim signoff/catchop.toml channel --corner tt
 
 # power-up calibration of the top cell with the search logic at typical,
-# about 80 CPU minutes a run, so it stays out of check. signoff sim takes no
+# 42 to 60 CPU minutes a sample, so it stays out of check. signoff sim takes no
 # single sample, so two mismatch samples run side by side.
 full-cal: netlists layouts $(LOGIC)
 	signoff sim review/full_cal.toml full_cal --corner tt --samples 2 --seed 1 --out build/full_cal

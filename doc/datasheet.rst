@@ -115,7 +115,7 @@ without PGOOD, DONE and SAT, and takes CAL and CODE as inputs.
 =============================
 
 The characteristics over the corners are listed in the following table.
-Every figure comes from the .ci/run of commit 8b598b9 (``signoff run`` on
+Every figure comes from the .ci/run of commit 993f65e (``signoff run`` on
 signoff/catchop.toml, signoff/amp.toml and signoff/chopper_in.toml), unless
 the row says otherwise. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 85 C, best-case
@@ -139,30 +139,30 @@ real-number model with parameters from block runs at the same corner
      - Source
    * - Residual input offset after calibration
      - 4.3 kOhm, 3 mismatch samples at each corner
-     - 0.25
-     - 0.70 to 2.21
-     - 2.65
+     - 0.036
+     - 0.081 to 0.203
+     - 0.203
      - uV
      - mixed, cal
    * - Residual input offset after calibration
      - 2 kOhm and 8 kOhm, 3 samples each, tt
-     - 0.55
+     - 0.038
      -
-     - 2.46
+     - 0.279
      - uV
      - mixed, cal
    * - Input offset at code 12, nominal devices
      - 4.3 kOhm
-     - 0.05
-     - 0.05
-     - 0.10
+     - 0.008
+     - 0.034
+     - 0.098
      - uV
      - mixed, cal
    * - Gain from +-10 mV steps at the calibrated code
      - 4.3 kOhm, nominal devices
-     - 25.91
-     - 25.99
-     - 26.04
+     - 25.93
+     - 26.00
+     - 26.05
      - dB
      - mixed, cal
    * - Gain of a 10 mV, 5 kHz tone at code 12
@@ -195,16 +195,16 @@ real-number model with parameters from block runs at the same corner
      - mixed, supply
    * - CMRR, quasi-static
      - nominal devices
-     - 134.2
-     - 151.9
+     - 134.9
+     - 161.4
      -
      - dB
      - mixed, cmrr
    * - CMRR with mismatch
      - 3 samples, tt
-     - 94.2
-     - 96.3
-     - 99.3
+     - 124.1
+     - 127.2
+     - 145.6
      - dB
      - mixed, cmrr
    * - Start-up from a 10 us supply ramp or rail-clamped outputs
@@ -280,7 +280,7 @@ real-number model with parameters from block runs at the same corner
    * - Model error on the CAL-mode offset, codes 8 to 16
      - over the larger of 5 uV and 10%, tt
      -
-     - 0.46
+     - 0.38
      -
      -
      - model against mixed, agree
@@ -343,9 +343,9 @@ calibration-mode offset of each trial.
 .. image:: calibration_model_tt.png
 
 The full calibration on transistors, with the logic in Icarus inside ngspice
-(``make full-cal``, doc/full_calibration.rst), is plotted below. It found
-codes 12 and 11 on two mismatch samples at typical, with DONE 3.046 ms after
-PGOOD and residual offsets of -0.106 and +0.057 uV.
+(``make full-cal`` of 2026-12-25, doc/full_calibration.rst), is plotted
+below. It found codes 12 and 11 on two mismatch samples at typical, with
+DONE 3.046 ms after PGOOD and residual offsets of -0.261 and +0.088 uV.
 
 .. image:: full_calibration_tt.png
 
@@ -415,12 +415,8 @@ The following items are open.
   its nulling resistor) is not caught, because the servo keeps 48.7 to
   52.5 deg of phase margin without that resistor. It stands in
   signoff/pending as a listed miss.
-- On three mismatch samples the normal-mode offset scatters by 2.25 to
-  11.5 uV from code to code with no trend, which is not explained
-  (doc/design_review.rst, section 3.3). The calibrated offsets stay within
-  the limit.
-- The operating points of the amp_loop, noise and avg_load benches are
-  reached only by ngspice's fallbacks.
+- The output ripple, PSRR, offset drift and THD on transistors are not
+  yet given.
 - The full calibration on transistors ran at typical on two mismatch samples
   only.
 - Only the amplifier and the modulator are drawn.

@@ -109,11 +109,12 @@ The findings and their present coverage are listed in the following table.
        50 ns, which the delay code cannot cancel.
      - major
      - CLK high time is specified as 2.5 us +-5 ns in the README port table.
-     - cal bench with CLK high 2.505 us (make review-clock): mismatch
-       samples 1 and 2 at typical gave +0.90 and +1.01 uV against -1.36
-       and -0.91 uV at 2.5 us in the .ci/run of commit f854a53, so the
-       tolerance moves the offset by about 2 uV; nominal devices gave
-       -0.10 uV at both.
+     - cal bench with CLK high 2.505 us (make review-clock, exact reads,
+       section 3.4): samples 1 and 2 gave +0.86 and -2.12 uV and nominal
+       devices +0.031 uV, against the figures at 2.5 us of the same
+       samples in the .ci/run of README, section 3. The earlier figures of
+       this run (+0.90 and +1.01 uV) were readings of the ripple
+       (doc/failures.md, 27).
    * - C2
      - With A_n taken as the offset at zero delay, the slope near the null is
        0.073 A_n per code, not 0.038, so blocks within budget could miss
@@ -121,10 +122,10 @@ The findings and their present coverage are listed in the following table.
      - major
      - The residual is measured on transistors at the found code rather than
        built from the budget; the slope comes from the null-code sweep.
-     - offset rows (cal bench). The normal-mode sweep stays within
-       -0.35 to +0.7 uV over codes 8 to 22 on three mismatch samples, so no
-       null and no slope stand out of the sweep's 0.05 uV resolution at
-       typical (section 3).
+     - offset rows (cal bench). With exact reads the normal-mode sweep on
+       three mismatch samples moves smoothly by 0.30, 0.78 and 0.04 uV over
+       codes 8 to 22 at typical, 0.06 uV a code at most (review-mismatch,
+       section 3.4).
    * - C3
      - The preamplifier's switched input charge builds an offset on the
        averager that a preset bench hides.
@@ -187,7 +188,9 @@ The findings and their present coverage are listed in the following table.
        The .ci/run of commit 8b598b9, with the model benches, the logic
        and its flow, took 138.3 CPU minutes, within the 150 of the budget
        but over the shares of cal, startup and channel. The delay_line
-       bench was made cheaper to leave room (doc/failures.md, 25).
+       bench was made cheaper to leave room (doc/failures.md, 25). The
+       .ci/run of 993f65e took 99.7 CPU minutes, every bench within its
+       share.
      - CPU minutes of each bench in the README, section 6.
    * - 14
      - A model fitted to the channel's own offsets would pass the agreement
@@ -196,7 +199,7 @@ The findings and their present coverage are listed in the following table.
      - Every parameter of the model comes from block runs at the bench's
        corner (scripts/model_params.py). The channel's offsets are read
        only by the agree bench, after the fit, as the reference.
-     - agree (error ratio 0.46 in the .ci/run of 8b598b9); the planted
+     - agree (error ratio 0.38 in the .ci/run of 993f65e); the planted
        fault amp_half_feedback_tail, caught by the model's thd row.
    * - 15
      - The averager loaded the output low-pass by 8% at 5 kHz, and the
@@ -247,7 +250,7 @@ The findings and their present coverage are listed in the following table.
        points between two stops at the window edges, taken in the bench,
        with the difference and the common mode apart. No bench takes an
        output mean with ``meas avg`` (doc/failures.md, 27).
-     - review-settle (section 3.4): settled readings agree within 0.02 uV
+     - review-settle (section 3.4): settled readings agree within 0.021 uV
        over 150 us; offset and CMRR rows of the .ci/run in README,
        section 3.
    * - 17
@@ -505,12 +508,75 @@ they differ.
        2.4, -6.95, -0.05, -5.95, -0.1 and 4.55 uV at codes 8 to 22, so
        neighbouring codes differ by up to 9 uV.
 
-The scatter on the mismatch samples is several times that of the
-schematics in section 3.1 and is not explained yet. It does not follow the
-delay, so it is not a spike that the calibration could null, and a null
-code read from it means little. The cal bench reads the offset at the code
-that the search returns, and on mismatch its offsets stay within
-2.65 uV in the same .ci/run.
+The scatter on the mismatch samples was a figure of the reading, not of
+the circuit: one-period means taken with ``meas avg`` over an output that
+carries the chopping ripple (doc/failures.md, 27). The same sweep with exact
+reads is given in section 3.4, and review-reltol there replaces the figure
+above.
+
+
+3.4 Exact reads and the later search start
+------------------------------------------
+
+The runs below were made on the benches of commit 993f65e, whose circuits
+are those of be9f3f0, at typical unless the row says otherwise, with the
+amplifier and the modulator extracted. Every mean of the output is the
+trapezoid over the points between two stops (doc/failures.md, 27), and the
+search starts after the averager's start-up preset (doc/failures.md, 28).
+Offsets are input-referred. review-cal, review-normal, review-pilot,
+review-tail and review-spike were not run again. They run on nominal
+devices, where the DDA has no offset for the demodulator to turn into
+ripple, and their figures keep the reads of section 3.2 and 3.3 with their
+0.05 uV steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Run (make target)
+     - What it does
+     - Result
+   * - review-settle
+     - cal bench at 4.3 kOhm on samples 10001 and 10002 of seed 1 and on
+       nominal devices, each offset reading held 15 more blocks (150 us,
+       three time constants of the averager's slower pole) without
+       presets
+     - Offsets -0.300, +0.135 and +0.031 uV at the found code 12. Every
+       held block agreed with the reading within 0.021 uV after the mode
+       change and within 0.008 uV after the change to code 12. The second
+       block after the mode change still read 0.072 and 0.098 uV off on
+       the two samples, so the offset is read in the third, 25 to 30 us
+       after the change.
+   * - review-early-start
+     - cal bench with the search start of be9f3f0 (review/early_start.patch,
+       no start-up preset, first trial read over 5 to 10 us), seed 777 at
+       fast
+     - Sample 3 read +7 uV at trial 16, kept the bit and returned 16. Read
+       again after the search, codes 16 and 17 gave -246 and -460 uV, a
+       CAL null at 14.86 and a search_error_uv of 245.6 uV against the
+       200 uV of the search rows, which it fails. Samples 1 and 2 returned
+       13 (0 and 44 uV).
+   * - review-seed
+     - cal bench at 4.3 kOhm, seed 777 at slow and fast
+     - Slow: codes 9, 10 and 10 beside CAL nulls at 9.52, 10.34 and 10.74,
+       offsets 0.069, 0.020 and 0.010 uV. Fast: codes 13, 13 and 14 beside
+       13.42, 14.20 and 14.65, offsets 0.161, 0.227 and 0.012 uV.
+       search_error_uv 0 to 45 uV. Nominal devices: codes 10 and 14.
+   * - review-clock
+     - cal bench with CLK high 2.505 us, samples 1 and 2 of the default
+       seed and nominal devices
+     - Codes 11 and 12, offsets +0.86 and -2.12 uV; nominal +0.031 uV
+       (finding C1).
+   * - review-mismatch
+     - null sweep in normal mode, codes 8 to 22, samples 1 to 3 of seed 1
+     - -0.36 to -0.06 uV, -0.10 to +0.68 uV and -0.018 to +0.020 uV, each
+       moving smoothly with the code. The sweep refers to the input with
+       the nominal gain of 20.
+   * - review-reltol
+     - cal bench at reltol 5e-4, nominal devices
+     - Offset 0.03111 uV, code 12, gain 25.9959 dB, against 0.03099 uV,
+       code 12 and 25.9962 dB at reltol 1e-3 in review-settle's nominal
+       run. Halving reltol moves the offset by 0.0001 uV.
 
 
 4. Crossings
@@ -519,9 +585,11 @@ that the search returns, and on mismatch its offsets stay within
 ``make -j4 crossings`` runs each block's shortest bench once at the four
 corners where the specification's ranges cross (review/crossings.toml),
 outside the sign-off, with the amplifier and the modulator extracted. The
-figures below are from that run, made from the working tree that was
-committed as 76a52b5, before the shields of finding L1. Every row that
-these benches carry was met at each crossing.
+block figures below are from that run, made from the working tree that was
+committed as 76a52b5, before the shields of finding L1. The null_sweep rows
+were run again on commit 993f65e on 2026-12-25, with the shields and exact
+reads (doc/failures.md, 27); their figures from 76a52b5 are given in
+parentheses. Every row that these benches carry was met at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -568,26 +636,28 @@ these benches carry was met at each crossing.
      - 0.640
      - 0.657
    * - CAL null, returned code (null_sweep)
-     - 11.92, 11
-     - 12.18, 12
-     - 10.46, 10
-     - 14.08, 14
+     - 11.95, 11 (11.92, 11)
+     - 12.20, 12 (12.18, 12)
+     - 10.48, 10 (10.46, 10)
+     - 14.10, 14 (14.08, 14)
    * - normal nulls at 2, 4.3, 8 kOhm (null_sweep, 20 fF spike)
-     - 9.32, 10.73, 13.11
-     - 9.41, 11.42, 14.75
-     - 7.90, 9.80, 12.73
-     - 11.18, 12.82, 15.40
+     - 9.34, 10.74, 13.12 (9.32, 10.73, 13.11)
+     - 9.41, 11.43, 14.74 (9.41, 11.42, 14.75)
+     - 7.93, 9.82, 12.73 (7.90, 9.80, 12.73)
+     - 11.21, 12.83, 15.41 (11.18, 12.82, 15.40)
    * - pilot span, uV / kick, mV (null_sweep)
-     - 441 / 42.9
-     - 223 / 32.1
-     - 245 / 33.2
-     - 415 / 42.7
+     - 452 / 37.3 (441 / 42.9)
+     - 228 / 27.4 (223 / 32.1)
+     - 252 / 28.1 (245 / 33.2)
+     - 424 / 37.5 (415 / 42.7)
 
-Every null lies at least 7.9 codes from either end of the delay line, and
-no sweep raised SAT. Two cases miss a figure of the plan that no row
-carries: the pilot span falls to 223 and 245 uV at fast and hot at 3.0 V
-and at slow MOS with bcs passives, against the 250 uV asked, and at fast
-MOS with wcs passives the returned code lies 1.18 codes from the 4.3 kOhm
-null. In the ss, -40 C, 3.6 V case two sweeps ran into the bench's
-30-minute limit on a crowded machine after 9 of their 10 codes; their nulls
-come from those 9 codes.
+Every null lies at least 7.9 codes from either end of the delay line, and no
+sweep raised SAT. With exact reads the nulls moved by at most 0.03 codes,
+and the kicks are as much smaller as the shields of finding L1 made them at
+typical (section 3.3). Two cases miss a figure of the plan that no row
+carries: the pilot span falls to 228 uV at fast and hot at 3.0 V, against
+the 250 uV asked, and at fast MOS with wcs passives the returned code lies
+1.17 codes from the 4.3 kOhm null. All 20 sweeps of the repeat finished, 20
+side by side on 8 cores. In the first run of the ss, -40 C, 3.6 V case two
+sweeps ran into the bench's 30-minute limit on a crowded machine after 9 of
+their 10 codes.

@@ -167,8 +167,11 @@ the following table.
      - output read at -10 mV, end of the run
 
 Each reading is the mean of OUTP - OUTN over its last two periods. The bench
-fails if DONE rises later than 50 us before the offset reading starts. It
-prints the figures in the following table.
+writes OUTP - OUTN to output.txt, and scripts/measure.py (the post of
+review/full_cal.toml) takes each mean as the trapezoid over the simulator's
+points with both window edges interpolated. The bench fails if DONE rises
+later than 50 us before the offset reading starts. The deck and the post
+print the figures in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -182,10 +185,13 @@ prints the figures in the following table.
      - time from PGOOD to DONE, ms
    * - sat
      - SAT at the end of the run
+   * - out_zero, out_plus, out_minus
+     - the three readings, V (post)
    * - gain_db
-     - gain from the +10 mV and -10 mV readings
+     - gain from the +10 mV and -10 mV readings (post)
    * - offset_uv
      - output with no input divided by the gain, signed, uV at the input
+       (post)
 
 The bench also writes calibration.txt, with the averager differential
 (VAP - VAN), CAL, DONE, DEC and the code bits sampled every 5 us. The
@@ -220,12 +226,17 @@ more), so the target runs two mismatch samples side by side on two cores.
 5. Results
 ==========
 
-The figures below come from ``make full-cal`` on commit a8008b2, on
-2026-12-24, at the typical corner (3.3 V, 27 C, VDDD 1.2 V) with the
-4.3 kOhm bridge, on mismatch samples 10001 and 10002 of seed 1. The
-amplifier and the input modulator are their extracted layouts with merged
-fingers, as in the sign-off. Each run took one core. The printed figures
-and the cost of each run are listed in the following table.
+The figures below come from ``make full-cal`` on 2026-12-25, on the
+circuits of commit be9f3f0 (which 993f65e keeps), at the typical corner
+(3.3 V, 27 C, VDDD 1.2 V) with the 4.3 kOhm bridge, on mismatch samples
+10001 and 10002 of seed 1. The amplifier and the input modulator are their
+extracted layouts with merged fingers, as in the sign-off. The two runs
+shared the machine with other work, one core each, and took 83.9 CPU
+minutes together (GNU time of the target). offset_uv and gain_db were read
+from the runs' output.txt by the post of review/full_cal.toml. The deck of
+that run still read them with ``meas avg`` as well, which gave -0.160 and
++0.062 uV (doc/failures.md, 27), and those lines have since been dropped.
+The printed figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -244,25 +255,61 @@ and the cost of each run are listed in the following table.
      - 0
      - 0
    * - gain_db
-     - 25.89
-     - 26.00
+     - 25.889
+     - 26.005
    * - offset_uv
-     - -0.106
-     - +0.057
-   * - CPU minutes
-     - 60.5
-     - 60.1
-   * - time points of the 3.24 ms run
-     - 394,786
-     - 390,279
+     - -0.261
+     - +0.088
 
 DONE rose 3.046 ms after PGOOD on both samples, 609.2 periods, as the
-logic's count gives for PGOOD at 4 us. The whole channel cost 1.12 CPU
-seconds per simulated microsecond.
+logic's count gives for PGOOD at 4 us.
+
+CAL falls at DONE, and the offset is read 60 to 70 us later. The means of the
+periods from DONE on, input-referred with each sample's gain, are listed in
+the following table (scripts/measure.py, period means over output.txt).
+From the fourth period on they move by 0.03 uV on sample 10001 and 0.05 uV
+on sample 10002, and the last four agree within 0.015 uV, so the reading is
+settled to the 0.1 uV asked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Period after DONE
+     - Sample 10001 (uV)
+     - Sample 10002 (uV)
+   * - 1
+     - -4.385
+     - +1.444
+   * - 2
+     - -0.678
+     - +0.309
+   * - 3
+     - -0.339
+     - +0.165
+   * - 4
+     - -0.284
+     - +0.139
+   * - 8
+     - -0.271
+     - +0.108
+   * - 11
+     - -0.259
+     - +0.096
+   * - 12
+     - -0.259
+     - +0.090
+   * - 13
+     - -0.254
+     - +0.087
+   * - 14
+     - -0.268
+     - +0.088
 
 The decisions of each bit are read from calibration.txt and listed in the
 following table, with the averager differential at the end of the 64
-settling periods.
+settling periods. They are the same as in the first run of this bench, on
+commit a8008b2, whose circuits are the same.
 
 .. list-table::
    :header-rows: 1
@@ -318,20 +365,16 @@ output falls by 150 to 166 uV a code at the averager, which puts the CAL null
 at code 12.24 on sample 10001 and 12.14 on sample 10002. Sample 10002 read
 low at +20.5 uV, so its comparator threshold lies between +20.5 and
 +172.3 uV at the averager, and its search returned code 11 instead of the
-code just below the null. The residual offset is under 0.11 uV at both
-codes, which agrees with the flat normal-mode offset of the review sweeps
-(doc/design_review.rst, section 3.1).
+code just below the null. The cal bench's search rows allow such a
+threshold up to 200 uV. The residual offset is under 0.27 uV at both codes.
 
-The cal bench found codes 11 to 12 on its three mismatch samples at typical
-in the .ci/run of commit e8b265f (README, section 3), with three decisions a
-bit and the averager preset, and this run finds the same codes with the
-logic's own sequence. The samples are different draws (1 to 3 in the
-sign-off, 10001 and 10002 here), so the codes agree as a range, not sample
-by sample. The cal bench's offsets of 0.70 to 2.21 uV on its samples are
-larger than the offsets here, and the gain of 25.89 dB on sample 10001 is
-0.1 dB below the cal bench's 25.99 dB at typical on nominal devices. The cal bench reads 9 us
-blocks after a preset, and this bench reads 50 to 70 us after each change
-without one. Neither difference was examined further.
+The cal bench on samples 10001 and 10002 of seed 1 at typical (make
+review-settle, doc/design_review.rst, section 3.4) found code 12 on both,
+with offsets of -0.300 and +0.135 uV and gains of 25.92 and 26.03 dB.
+Sample 10001 agrees with this run within 0.04 uV at the same code. Sample
+10002 is read at code 12 there and at code 11 here. The gains differ by up
+to 0.03 dB, and the cal bench reads 25 to 30 us after the mode change with
+a preset, this bench 60 to 70 us after it without one.
 
 The calibration sequence of sample 10001 up to the end of the offset
 reading is shown below (scripts/plot_calibration.py with ``--until 3.12``,

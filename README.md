@@ -71,66 +71,81 @@ demodulator delay is too short, so the search keeps the trial bit.
 
 ## 3. Results
 
-The figures below come from `.ci/run` in a clean clone of commit 8b598b9 on
-2026-12-24, which runs `signoff run` whole on every configuration. The
+The figures below come from `.ci/run` in a clean clone of commit 993f65e on
+2026-12-25, which runs `signoff run` whole on every configuration. The
 datasheet (doc/datasheet.rst) gives them as minimum, typical and maximum
-with its typical curves. In
-signoff/catchop.toml the amplifier and the input modulator are their
-extracted layouts with merged fingers, and every other block is its
-schematic netlist with estimated wire loads. The sign-off's row text calls
-that mixed channel "the schematic"; its notes list the blocks that stay
-schematic. The column "tt, schematic" repeats the typical run with both
-drawn blocks as schematics (`signoff sim ... --schematic` on commit
-e8b265f, whose circuits 8b598b9 keeps, nominal devices). cal_time, thd and
-model_agreement come from the real-number model with parameters from block
-runs at the same corner (section 5.1), and the logic rows from Icarus and
-the stock flow at no analog corner.
-Offsets are magnitudes, and their signs are mixed.
+with its typical curves. In signoff/catchop.toml the amplifier and the
+input modulator are their extracted layouts with merged fingers, and every
+other block is its schematic netlist with estimated wire loads. The
+sign-off's row text calls that mixed channel "the schematic"; its notes
+list the blocks that stay schematic. The column "tt, schematic" repeats the
+typical run with both drawn blocks as schematics (`signoff sim ...
+--schematic` on commit e8b265f, whose circuits 993f65e keeps, nominal
+devices); it is left empty for the rows whose reading has changed since
+(doc/failures.md, 27). cal_time, thd and model_agreement come from the
+real-number model with parameters from block runs at the same corner
+(section 5.1), and the logic rows from Icarus and the stock flow at no
+analog corner. Offsets are magnitudes, and their signs are mixed.
 
 | Row (bench) | Limit | tt, schematic | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
 | tone_typical, tone (channel) | 25 to 27 dB | 25.93 | 25.94 | 25.86 | 25.99 | met |
-| offset_4k3 (cal), 3 samples | <= 20 uV | | 0.70, 2.21, 2.21 | 1.17, 0.25, 0.51 | 1.60, 2.65, 1.89 | met |
-| offset_2k (cal), 3 samples | <= 20 uV | | 0.55, 2.31, 1.05 | | | met |
-| offset_8k (cal), 3 samples | <= 20 uV | | 0.91, 2.27, 2.46 | | | met |
-| offset_code12 (cal), stretch | <= 20 uV | 0.10 | 0.05 | 0.10 | 0.05 | met |
-| offset_stretch (cal), stretch | <= 5 uV | 0.10 | 0.05 | 0.05 | 0.05 | met |
-| gain (cal) | 25.5 to 26.5 dB | 25.98 | 25.99 | 25.91 | 26.04 | met |
+| offset_4k3 (cal), 3 samples | <= 20 uV | | 0.145, 0.203, 0.081 | 0.071, 0.049, 0.036 | 0.133, 0.161, 0.110 | met |
+| offset_2k (cal), 3 samples | <= 20 uV | | 0.160, 0.202, 0.059 | | | met |
+| offset_8k (cal), 3 samples | <= 20 uV | | 0.137, 0.038, 0.279 | | | met |
+| offset_code12 (cal), stretch | <= 20 uV | | 0.034 | 0.098 | 0.008 | met |
+| offset_stretch (cal), stretch | <= 5 uV | | 0.031 | 0.059 | 0.007 | met |
+| gain (cal) | 25.5 to 26.5 dB | | 26.00 | 25.93 | 26.05 | met |
 | bandwidth (bw) | >= 40 kHz | 75.9 | 75.9 | 64.5 | 87.3 | met |
 | noise (noise, .noise estimate) | <= 30 nV/rtHz | 15.8 | 15.8 | 14.1 | 17.1 | met |
 | supply (supply) | <= 1.2 mA | 0.649 | 0.649 | | | met |
-| cmrr (cmrr, quasi-static), stretch | >= 90 dB | 139.9 | 151.9 | 134.2 | 151.6 | met |
-| cmrr_mismatch (cmrr), 3 samples, stretch | >= 90 dB | | 94.2, 96.3, 99.3 | | | met |
+| cmrr (cmrr, quasi-static), stretch | >= 90 dB | | 161.4 | 134.9 | 154.5 | met |
+| cmrr_mismatch (cmrr), 3 samples, stretch | >= 90 dB | | 127.2, 124.1, 145.6 | | | met |
 | amp_pm_dm (amp_loop) | >= 60 deg | 82.5 | 81.3 | 82.0 | 80.5 | met |
 | amp_pm_cm (amp_loop) | >= 45 deg | 73.8 | 70.4 | 76.6 | 63.0 | met |
 | servo_pm (servo_loop) | >= 45 deg | 74.9 | 75.1 | 81.1 | 69.4 | met |
 | startup (startup) | <= 100 us | 57.5 | 57.5 | 57.5 | 57.9 | met |
 | cal_time (calibrate, model with the logic) | <= 4 ms | | 3.05 | 3.05 | 3.05 | met |
 | thd (thd, model) | <= -70 dBc | | -110.0 | -108.6 | -109.5 | met |
-| model_agreement (agree, model against transistors) | <= 1 | | 0.46 | | | met |
+| model_agreement (agree, model against transistors) | <= 1 | | 0.38 | | | met |
 | logic_bench (sar_bench), checks | 0 failures, >= 100 checks | | 0 of 225 | | | met |
 | logic_reset (sar_reset) | 0 unknown outputs | | 0 | | | met |
 | flow_violations (flow) | 0 | | 0 | | | met |
 | setup and hold slack (flow), slow / fast | >= 0 ns | | setup 3997.8 / 3999.1, hold 0.29 / 0.12 | | | met |
 
 offset_code12, offset_stretch, gain and the nominal CMRR are read on
-nominal devices; the CMRR with mismatch stands beside them. The project adds
-rows for its blocks, all met in the same run: delay line monotonic at every
-corner with a rise-to-fall difference of 0.02 to 0.13 ns (delay_line),
-phase skew of 0.04 to 0.08 ns (phase_gen), averager load on the output
-low-pass of 0.97, 0.75 and 1.27% up to 40 kHz (avg_load), comparator offset
-of 0.49 uV on nominal devices at every corner and -64.0, +48.3 and -3.4 uV
-on three mismatch samples at typical (comparator), and the offset that the
-preamplifier's input charge builds in the averager, +1.62, -0.81 and
--0.30 uV at the channel input on the same samples (comparator_charge). The
-cal runs found codes 11 to 12 at typical, 9 to 10 at slow and 13 to 14 at
-fast, and never raised SAT. Eight further mismatch samples at each corner
-(doc/failures.md, 12) stayed within 3.13 uV. The model's search found codes
-12, 10 and 14 at typical, slow and fast, beside nulls at 12.28, 10.34 and
-14.10 (calibrate). In agree the model read 65.8, 34.0, 4.3, -24.5 and
--48.7 uV at codes 8 to 16 in CAL, against 67.3, 35.8, 6.1, -22.4 and
--46.4 uV on transistors, so the worst error is 2.3 uV at code 16 against
-its allowance of 5 uV.
+nominal devices; the CMRR with mismatch stands beside them. Every output
+mean is taken over whole periods between two stops of the simulator
+(section 5). The project adds rows for its blocks and its search, all met
+in the same run, which are listed in the following table.
+
+| Row (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| search_4k3 (cal), 3 samples | <= 200 uV | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| search_2k, search_8k (cal), 3 samples each | <= 200 uV | 0 for all six | | |
+| search_nominal (cal) | <= 200 uV | 0 | 0 | 0 |
+| delay_monotonic, delay_duty (delay_line) | rising, <= 1 ns | yes, 0.13 | yes, 0.10 | yes, 0.02 |
+| phase_skew_m, phase_skew_d (phase_gen) | <= 1 ns | 0.054, 0.056 | 0.076, 0.077 | 0.038, 0.041 |
+| comparator_offset (comparator), 3 samples | +-200 uV | -64.0, +48.3, -3.4 | | |
+| comparator_offset_corners (comparator) | +-200 uV | 0.49 | 0.49 | 0.49 |
+| comparator_charge (comparator), 3 samples | +-10 uV | +1.62, -0.81, -0.30 | | |
+| averager_load (avg_load) | <= 2% | 0.96 | 0.75 | 1.27 |
+| amp_startup (amp_startup) | <= 5 us | 0.47 | 0.52 | 0.53 |
+
+The search rows give the smallest comparator offset at the averager that
+explains the found code against the CAL outputs read at it and at the next
+code after the search, within the comparator's budget of 200 uV. The cal
+runs found codes 11 to 12 at typical, 9 to 10 at slow and 13 to 14 at fast,
+0.24 to 0.90 codes below the CAL null read in the same run, and never
+raised SAT. Of the 90 trials, one split its decisions: trial 14 of sample
+2 at fast, at +95.8 uV of CAL output, where one of three came low and the
+majority kept the bit. amp_startup is the amplifier alone, released from either rail
+or after a 10 us supply ramp; the startup row times the whole channel. The
+model's search found codes 12, 10 and 14 at typical, slow and fast, beside
+nulls at 12.28, 10.34 and 14.10 (calibrate). In agree the model read 65.8,
+34.0, 4.3, -24.5 and -48.7 uV at codes 8 to 16 in CAL, against 66.8, 35.4,
+5.8, -22.8 and -46.8 uV on transistors, so the worst error is 1.9 uV at
+code 16 against its allowance of 5 uV.
 
 The drawn blocks are signed off on their own in signoff/amp.toml and
 signoff/chopper_in.toml, with DRC, LVS and extraction (capacitance only for
@@ -340,37 +355,40 @@ logic is recorded in doc/full_calibration.rst.
 
 ## 6. Simulation cost
 
-The .ci/run of commit 8b598b9 in a clean clone took 20.3 minutes on 8 cores
-and 138.3 CPU minutes (user and system time of the whole run, GNU time).
-The time of each run, from the first to the last file of its run folder, is
+The .ci/run of commit 993f65e in a clean clone took 14.4 minutes on 8 cores
+and 99.7 CPU minutes (user and system time of the whole run, GNU time),
+against 138.3 CPU minutes for commit 8b598b9 a day earlier, whose cal runs
+simulated about 220 us each against about 260 us now. The
+time of each run, from the first to the last file of its run folder, is
 summed per bench in the following table. Those are wall times of runs that
-shared the 8 cores, so they sum to 136 minutes. The fault runs, about
-40 seconds of wall time for the four faults of signoff/catchop.toml, are
-left out.
+shared the 8 cores, so they sum to 98 minutes. The fault runs, about
+46 seconds of wall time for the four faults of signoff/catchop.toml, are
+left out. The shares are those of the plan's budget of 150 CPU minutes.
 
 | Bench | Runs | Minutes in all | Minutes a run | Share of the budget |
 |---|---|---|---|---|
-| cal | 18 | 80.7 | 4.5 | 4 a run (72) |
-| startup | 3 | 8.7 | 2.9 | 2 a run |
-| comparator | 6 | 8.0 | 1.3 | block benches and drawn blocks, 20 together |
-| cmrr | 6 | 7.9 | 1.3 | 2 a run |
-| channel | 3 | 7.2 | 2.4 | 2 a run |
-| bw | 3 | 6.0 | 2.0 | 2 a run |
-| chopper_in (signoff/chopper_in.toml) | 3 | 4.2 | 1.4 | block benches and drawn blocks |
-| agree (model and transistors) | 1 | 3.0 | 3.0 | model benches, faults and flow, 25 together |
-| delay_line | 3 | 2.5 | 0.85 | block benches and drawn blocks |
-| calibrate (model) | 3 | 2.4 | 0.8 | model benches, faults and flow |
-| flow | 1 | 1.0 | 1.0 | model benches, faults and flow |
-| thd (model) | 3 | 0.9 | 0.3 | model benches, faults and flow |
-| phase_gen | 3 | 0.9 | 0.3 | block benches and drawn blocks |
-| supply | 1 | 0.8 | 0.8 | 2 a run |
-| amp_loop (signoff/amp.toml) | 3 | 0.7 | 0.2 | block benches and drawn blocks |
-| noise, amp_loop, avg_load, servo_loop | 12 | 0.7 | under 0.2 | block benches and drawn blocks |
-| sar_bench, sar_reset | 2 | 0.3 | 0.2 | model benches, faults and flow |
+| cal | 18 | 61.1 | 3.4 | 4 a run (72) |
+| startup | 3 | 5.9 | 2.0 | 2 a run |
+| comparator | 6 | 5.7 | 0.9 | block benches and drawn blocks, 20 together |
+| cmrr | 6 | 5.5 | 0.9 | 2 a run |
+| channel | 3 | 4.6 | 1.6 | 2 a run |
+| bw | 3 | 3.7 | 1.2 | 2 a run |
+| chopper_in (signoff/chopper_in.toml) | 3 | 2.6 | 0.9 | block benches and drawn blocks |
+| agree (model and transistors) | 1 | 2.3 | 2.3 | model benches, faults and flow, 25 together |
+| delay_line | 3 | 1.8 | 0.6 | block benches and drawn blocks |
+| calibrate (model) | 3 | 1.8 | 0.6 | model benches, faults and flow |
+| flow | 1 | 0.9 | 0.9 | model benches, faults and flow |
+| thd (model) | 3 | 0.8 | 0.3 | model benches, faults and flow |
+| phase_gen | 3 | 0.6 | 0.2 | block benches and drawn blocks |
+| supply | 1 | 0.5 | 0.5 | 2 a run |
+| amp_startup, noise, amp_loop, avg_load, servo_loop, amp_loop of signoff/amp.toml | 18 | 0.3 | under 0.1 | block benches and drawn blocks |
+| sar_bench, sar_reset | 2 | 0.2 | 0.1 | model benches, faults and flow |
 
 The whole run stays within the project's budget of 150 CPU minutes, and on
-2 cores within CI's 120 minutes. It is over its shares in cal (9 minutes),
-startup (3), channel (1) and bw (0.1). The model's benches, the flow and the
-logic benches take 7.6 minutes without their fault runs, against the 25 set aside
-for them. The delay_line bench now runs in one transient (doc/failures.md,
-25), which freed 2.3 minutes.
+2 cores within CI's 120 minutes, with about 50 CPU minutes left for the
+analog configurations of the leaves still to be drawn. Every bench is now
+within its share. The cal bench's later search start, the reads at the
+found code and the next one, and whole-period blocks add about 40 us to
+each run. The cal runs nonetheless took less wall time than in
+the run of 8b598b9; the two runs were made on different days and are not
+a controlled comparison of the benches.

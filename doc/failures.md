@@ -378,3 +378,28 @@ scatter of 2.25 to 11.5 uV over codes 8 to 22, review-clock +0.90 and
 +1.01 uV against -1.36 and -0.91 uV, and the full calibration -0.106 and
 +0.057 uV. The figures that replace them are in the README, section 3, and
 doc/design_review.rst, sections 3.4 and 4.
+
+## 28. cal bench: the search started before the channel settled
+
+The cal bench read its first trial (code 16) over 5 to 10 us, while the
+channel still settled from the supply ramp. The preamplifier's input drains
+pull the averager low during the ramp (entry 22), and the averager then
+recharges for some 50 us. In a 100 us diagnostic run of the channel in CAL
+at code 16 (typical, nominal devices, no preset; its deck is not kept) that
+recovery moved VREF by 1.7 mV with a time constant near 40 us, and the CAL
+output of the first period read 290 uV off its settled value. The first preset of the
+averager then took that reading, so the first decisions could go either way.
+With seed 777 at fast, sample 3 read +7 uV at trial 16 against -246 uV
+settled, kept the bit and returned code 16 beside a CAL null at 14.86
+(make review-early-start, doc/design_review.rst, section 3.4).
+
+The bench now presets the averager to 0.595 VDD, the output common mode,
+from 2.2 to 2.5 us, right after the supply ramp. In diagnostic runs of the
+same kind on samples 10001 and 10002 of seed 1 at every corner, VREF and the
+CAL output then settled within about 20 us, to 2.4 uV at slow, and the first trial is read over 21.99 to
+26.99 us, 5 us later than the first block's end before, which costs about
+6 CPU seconds a run against the 50 us that waiting would cost. With this
+start seed 777 returned codes 9 to 10 at slow and 13 to 14 at fast, within
+0.34 to 1.20 codes below each CAL null (make review-seed). The search rows bound the
+found code against the CAL outputs read at it and at the next code after
+the search, and the early start fails them with 245.6 uV against 200 uV.
