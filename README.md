@@ -358,7 +358,10 @@ logic is recorded in doc/full_calibration.rst.
 The .ci/run of commit 993f65e in a clean clone took 14.4 minutes on 8 cores
 and 99.7 CPU minutes (user and system time of the whole run, GNU time),
 against 138.3 CPU minutes for commit 8b598b9 a day earlier, whose cal runs
-simulated about 220 us each against about 260 us now. The
+simulated about 220 us each against about 260 us now. A second clean-clone
+.ci/run, of commit b213e0b, which changes only documents and a comment,
+gave the same figures in 17.0 minutes and 117.1 CPU minutes on the same
+machine, so the CPU time of a whole run varies by some 15% from run to run. The
 time of each run, from the first to the last file of its run folder, is
 summed per bench in the following table. Those are wall times of runs that
 shared the 8 cores, so they sum to 98 minutes. The fault runs, about
