@@ -97,8 +97,7 @@ def bandwidth_hz(time, value, frequencies, amplitude, start, length):
 
 
 def period_mean(time, value, period, start, count):
-    grid, samples = window(time, value, start, period * count)
-    return float(np.mean(samples))
+    return exact_mean(time, value, start, start + period * count)
 
 
 def exact_mean(time, value, start, end):
