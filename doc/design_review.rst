@@ -523,8 +523,8 @@ are those of be9f3f0, at typical unless the row says otherwise, with the
 amplifier and the modulator extracted. Every mean of the output is the
 trapezoid over the points between two stops (doc/failures.md, 27), and the
 search starts after the averager's start-up preset (doc/failures.md, 28).
-Offsets are input-referred. review-cal, review-normal, review-pilot,
-review-tail and review-spike were not run again. They run on nominal
+Offsets are input-referred. review-cal, review-normal, review-pilot and
+review-spike were not run again. They run on nominal
 devices, where the DDA has no offset for the demodulator to turn into
 ripple, and their figures keep the reads of section 3.2 and 3.3 with their
 0.05 uV steps.
@@ -572,6 +572,13 @@ ripple, and their figures keep the reads of section 3.2 and 3.3 with their
      - -0.36 to -0.06 uV, -0.10 to +0.68 uV and -0.018 to +0.020 uV, each
        moving smoothly with the code. The sweep refers to the input with
        the nominal gain of 20.
+   * - review-tail
+     - step_tail at 4.3 kOhm, nominal devices, three blocks a step
+       (commit fbd693f)
+     - Code 12 settled at 0.034 uV before the signal steps. After the
+       -10 mV step its three blocks read -400, -6.9 and -0.16 uV
+       (tail_uv -6.90 uV), so a 10 mV step still leaves a tail after two
+       blocks and the cal bench reads both offsets before its steps.
    * - review-reltol
      - cal bench at reltol 5e-4, nominal devices
      - Offset 0.03111 uV, code 12, gain 25.9959 dB, against 0.03099 uV,
