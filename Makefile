@@ -11,7 +11,7 @@ NETLIST := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GUARD   := build/step_guard.osdi
 LOGIC   := build/sar_search.vvp
 
-.PHONY: all netlists schematics channel full-cal check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock review-spike review-settle review-seed review-early-start crossings layouts rules flow clean
+.PHONY: all netlists schematics channel full-cal thd psrr drift check review review-cal review-normal review-pilot review-mismatch review-reltol review-tail review-clock review-spike review-settle review-seed review-early-start crossings layouts rules flow clean
 
 all: netlists layouts channel
 
@@ -48,6 +48,25 @@ channel: netlists layouts
 # single sample, so two mismatch samples run side by side.
 full-cal: netlists layouts $(LOGIC)
 	signoff sim review/full_cal.toml full_cal --corner tt --samples 2 --seed 1 --out build/full_cal
+
+# figures on transistors outside the sign-off. thd: a 1 kHz tone through the
+# whole channel at code 12, read over the last millisecond of 1.2 ms, on two
+# mismatch samples at typical (10 and 20 mV peak) and at slow and fast (20 mV),
+# about 14 CPU minutes a run. psrr: +-100 mV steps on VDD and VDDD at
+# typical, about 9 CPU minutes a sample. drift: the cal bench at -40, 27 and
+# 85 C on typical devices, reading the offset at codes 10 to 14 after the
+# search, about 5 CPU minutes a run.
+TONE := signoff sim review/thd.toml tone --samples 2 --seed 1
+thd: netlists layouts
+	$(TONE) --corner tt --at tone_amp=10m,20m --out build/thd/tt
+	$(TONE) --corner slow,fast --at tone_amp=20m --out build/thd/corners
+
+psrr: netlists layouts
+	signoff sim review/psrr.toml psrr --corner tt --samples 3 --seed 1 --out build/psrr
+
+drift: netlists layouts
+	signoff sim signoff/catchop.toml cal --corner tt --samples 3 --seed 1 --at rbridge=4.3k \
+	  --at temp=-40,27,85 --at drift_first=10 --at drift_last=14 --out build/drift
 
 # drawn blocks: Magic scripts, resistor markers, LVS netlists, pictures
 include layout/blocks.mk

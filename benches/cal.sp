@@ -31,15 +31,25 @@
 * resumes, so one run has one reltol. hold_blocks, for review runs, keeps
 * each offset reading running that many blocks more without presets and
 * prints how far the output moves (settle_drift_uv, input-referred).
+* drift_first and drift_last, also for review runs, read the offset at each
+* code of that range after code 12 and print it as offset_code_N_uv, so that
+* runs at other temperatures give the offset at the code found at 27 C.
+*
+* The last block at the found code also gives the output ripple, peak to
+* peak and as its 200 kHz amplitude over the period, and the DDA output
+* offset as the mean of AOP - AON over the same period.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
 .param rbridge=4.3k
 .param cal_reltol=1e-3 warmup=15u phase=1.99u hold_blocks=0
+.param drift_first=0 drift_last=-1
 .csparam cal_reltol={cal_reltol}
 .csparam warmup={warmup}
 .csparam phase={phase}
 .csparam hold_blocks={hold_blocks}
+.csparam drift_first={drift_first}
+.csparam drift_last={drift_last}
 .csparam start_cm={0.595*vdd}
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
@@ -52,8 +62,12 @@ xfix  sig 0 vdd vddd outp outn dec fixture code=16 cal=1 rbridge={rbridge}
 .include $ROOT/spice/preset.spice
 
 .control
-save outp outn dec vddd
+save outp outn dec vddd xfix.xdut.aop xfix.xdut.aon
 option reltol=$&cal_reltol
+if (drift_first <= drift_last) & ((drift_first < 0) | (drift_last > 31))
+  echo "cal: the code range $&drift_first to $&drift_last is not within 0 to 31"
+  quit 1
+end
 
 * averager at the output common mode once the supplies are up
 stop when time = 2.2u
@@ -305,6 +319,19 @@ while step < 3.5
   let mn$&step = mn
   let out$&step = mp - mn
 
+  * ripple and DDA offset at the found code
+  if step = 0
+    let ripple_pp_mv = (vecmax(outd[first,last]) - vecmin(outd[first,last]))*1e3
+    let chop_angle = 2*pi*(time - time[first])/(time[last] - time[first])
+    let ripple_cos = outd*cos(chop_angle)
+    let ripple_sin = outd*sin(chop_angle)
+    let ripple_a = mean((ripple_cos[first+1,last] + ripple_cos[first,last-1])*span)*length(span)/(time[last] - time[first])
+    let ripple_b = mean((ripple_sin[first+1,last] + ripple_sin[first,last-1])*span)*length(span)/(time[last] - time[first])
+    let ripple_200k_mv = sqrt(ripple_a^2 + ripple_b^2)*1e3
+    let dda_out = v(xfix.xdut.aop) - v(xfix.xdut.aon)
+    let dda_offset_mv = mean((dda_out[first+1,last] + dda_out[first,last-1])*span)*length(span)/2/(time[last] - time[first])*1e3
+  end
+
   * review only: the offset reading held on, without presets
   if step < 1.5
     let block = 0
@@ -334,6 +361,62 @@ while step < 3.5
       let block = block + 1
     end
   end
+
+  * review only: offset at each code from drift_first to drift_last, read
+  * before the signal steps because a 10 mV step leaves a tail of several
+  * blocks (doc/failures.md, 14)
+  if step = 1
+    let drift_out = vector(32)*0
+    let drift_code = drift_first
+    while drift_code < drift_last + 0.5
+      let bit0 = drift_code - 2*floor(drift_code/2)
+      let bit1 = floor(drift_code/2) - 2*floor(drift_code/4)
+      let bit2 = floor(drift_code/4) - 2*floor(drift_code/8)
+      let bit3 = floor(drift_code/8) - 2*floor(drift_code/16)
+      let bit4 = floor(drift_code/16)
+      alter v.xfix.vc0 dc = $&bit0*$&vd
+      alter v.xfix.vc1 dc = $&bit1*$&vd
+      alter v.xfix.vc2 dc = $&bit2*$&vd
+      alter v.xfix.vc3 dc = $&bit3*$&vd
+      alter v.xfix.vc4 dc = $&bit4*$&vd
+      let block = 0
+      while block < 1.5
+        let preset_p = mp - base
+        let preset_n = mn - base
+        alter vpp dc = $&preset_p
+        alter vpn dc = $&preset_n
+        alter vpc dc = 1
+        let tstop = tnow + 0.3u
+        stop when time = $&tstop
+        resume
+        alter vpc dc = 0
+        let tfrom = tnow + 5u
+        let tnow = tnow + 10u
+        stop when time = $&tfrom
+        resume
+        let first = length(time) - 1
+        stop when time = $&tnow
+        resume
+        let last = length(time) - 1
+        let outd = v(outp) - v(outn)
+        let outc = (v(outp) + v(outn))/2
+        let span = time[first+1,last] - time[first,last-1]
+        let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+        let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
+        if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
+          echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+          quit 1
+        end
+        let mp = meanc + meand/2
+        let mn = meanc - meand/2
+        let block_uv = (mp - mn)*1e6
+        echo "drift code $&drift_code block $&block: output $&block_uv uV"
+        let block = block + 1
+      end
+      let drift_out[drift_code] = mp - mn
+      let drift_code = drift_code + 1
+    end
+  end
   let step = step + 1
 end
 let gain = (out2 - out3)/20m
@@ -341,9 +424,17 @@ let gain_db = 20*log10(gain)
 let offset_signed_uv = out0/gain*1e6
 let offset_uv = abs(offset_signed_uv)
 let offset_code12_uv = abs(out1/gain*1e6)
-print gain_db offset_signed_uv offset_uv offset_code12_uv
+print gain_db offset_signed_uv offset_uv offset_code12_uv ripple_pp_mv ripple_200k_mv dda_offset_mv
 if hold_blocks > 0.5
   print settle_drift_uv
+end
+
+* offsets of the code range, signed and input-referred
+let drift_code = drift_first
+while drift_code < drift_last + 0.5
+  let offset_code_{$&drift_code}_uv = drift_out[drift_code]/gain*1e6
+  print offset_code_{$&drift_code}_uv
+  let drift_code = drift_code + 1
 end
 .endc
 .end

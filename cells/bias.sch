@@ -78,3 +78,7 @@ C {lab_pin.sym} 450 430 0 0 {name=l32 lab=VSS}
 C {capa.sym} 600 400 0 0 {name=Cw5 value=20f m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l33 lab=IPRE}
 C {lab_pin.sym} 600 430 0 0 {name=l34 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 750 100 0 0 {name=CB model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 70 0 0 {name=l35 lab=IBIAS}
+C {lab_pin.sym} 750 130 0 0 {name=l36 lab=VSS}
+T {2 pF on the bias input, which is otherwise a bare gate node} 780 90 0 0 0.2 0.2 {}

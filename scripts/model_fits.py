@@ -363,6 +363,16 @@ def _cover(time, begin, end):
         raise FitError("the run (%g to %g s) does not cover %g to %g s" % (time[0], time[-1], begin, end))
 
 
+def demodulated_mean(time, value, start, period):
+    """Mean over one period from start of value taken with its sign in the
+    first half and reversed in the second, as a demodulator switching at
+    start does."""
+    _cover(time, start, start + period)
+    first = _integral(time, value, start, start + period / 2)[2]
+    second = _integral(time, value, start + period / 2, start + period)[2]
+    return (first - second) / period
+
+
 def kick(time, value, edge, length):
     """Area of value over [edge, edge + length] less its final value there,
     the signed peak of the same difference and their ratio."""

@@ -28,6 +28,10 @@ EDGE_LIMIT = 1e-6
 STEP_START = 100e-9
 STEP_RISE = 1e-9
 DELAY_CODE = 12
+CHOP_LEVELS = [-25e-3, -20e-3, -15e-3, -10e-3, -5e-3, 0.0, 5e-3, 10e-3, 15e-3, 20e-3, 25e-3]
+CHOP_START = 20e-6
+CHOP_HOLD = 20e-6
+CHOP_PATH = 0.3e-9
 
 ALL = (["gain", "k2", "k3", "amp_wn", "amp_zeta", "amp_wz", "amp_tau", "tau_shaper", "tau_cal", "pilot_area",
         "tau_normal", "natural_area", "tau_out", "tau_avg1", "tau_avg2", "comp_offset", "comp_noise"]
@@ -147,6 +151,7 @@ def amplifier(runner, params, figures):
     params["gain"] = fits.slope_at_zero(sweep, output, 5e-3)
     params["k2"] = fine["k2"]
     params["k3"] = fine["k3"]
+    figures["k3_dc"] = fine["k3"]
     check(abs(fine["gain"] / params["gain"] - 1) < 1e-3, "the polynomial's gain departs from the slope at zero")
 
     table = runner.table("amp_step.txt", ["v(outp,outn)"])
@@ -164,7 +169,6 @@ def amplifier(runner, params, figures):
     params["amp_tau"] = step["tau"]
 
     figures["gain"] = params["gain"]
-    figures["k3"] = params["k3"]
     figures["k3_spread_pct"] = 100 * abs(coarse["k3"] / fine["k3"] - 1)
     figures["amp_fn_mhz"] = step["wn"] / (2 * np.pi) / 1e6
     figures["amp_zeta"] = step["zeta"]
@@ -243,6 +247,32 @@ def modulator(runner, params, figures, full):
     params["tau_cal"] = pilot["tau"]
     figures["pilot_area_mv_ns"] = pilot["area"] * 1e12
     figures["tau_cal_ns"] = pilot["tau"] * 1e9
+
+
+def chopped(runner, params, figures):
+    """Cubic term of the demodulated shaper output against the bridge signal,
+    from DC levels chopped as in normal mode. The amplifier takes a step of
+    twice the signal at every chopping edge, and its settling from such steps
+    is less linear than its DC transfer."""
+    runner.run("chop", {"ddem": "%.4e" % (params["delay_%02d" % DELAY_CODE] + CHOP_PATH)})
+    table = runner.table("chop.txt", ["v(m)", "v(d)", "v(sp,sn)"])
+    time, phase, demodulator = table["time"], table["v(m)"], table["v(d)"]
+    level = runner.vdd / 2
+    rising = fits.first_edge(time, phase, level, 1, 0.0)
+    lag = fits.first_edge(time, demodulator, level, 1, rising) - rising
+    check(abs(lag - params["delay_%02d" % DELAY_CODE]) < 2e-9,
+          "the demodulator lags by %.1f ns, the code by %.1f ns" % (lag * 1e9, params["delay_%02d" % DELAY_CODE] * 1e9))
+    levels, outputs = [], []
+    for index, signal in enumerate(CHOP_LEVELS):
+        end = CHOP_START + (index + 1) * CHOP_HOLD
+        edge = rising + PERIOD * np.floor((end - PERIOD - lag - MARGIN - rising) / PERIOD)
+        outputs.append(fits.demodulated_mean(time, table["v(sp,sn)"], edge + lag, PERIOD))
+        levels.append(signal)
+    fit = fits.fit_polynomial(np.array(levels), np.array(outputs), max(CHOP_LEVELS))
+    params["k3"] = fit["k3"]
+    figures["k3_chopped"] = fit["k3"]
+    figures["chop_gain"] = fit["gain"]
+    figures["chop_fit_rms_uv"] = fit["rms"] * 1e6
 
 
 def comparator(runner, params, figures):
@@ -361,6 +391,7 @@ def main():
             if full:
                 comparator(runner, params, figures)
             delays(runner, params, figures, full)
+            chopped(runner, params, figures)
             write_params(os.path.join(runner.folder, arguments.out), ALL if full else THD, params, runner, arguments.blocks)
     except (RunError, fits.FitError, OSError, ValueError) as problem:
         print("model_params: %s" % problem, file=sys.stderr)

@@ -443,3 +443,33 @@ def test_half_period_ends_before_the_falling_edge():
     edge, length = model_params.half_period(time, phase, 1.65)
     assert edge == pytest.approx(1e-6 + 0.25e-9, abs=1e-12)
     assert length == pytest.approx(2.5e-6 - model_params.MARGIN, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# demodulated mean of the chopped shaper output
+# ---------------------------------------------------------------------------
+def chopped_wave(level, start=1e-6, period=5e-6, periods=3):
+    time = np.linspace(0, start + periods * period, 30001)
+    phase = ((time - start) % period) < period / 2
+    return time, np.where(phase, level, -level)
+
+
+def test_demodulated_mean_of_a_square_wave_is_its_level():
+    time, value = chopped_wave(0.2)
+    assert fits.demodulated_mean(time, value, 6e-6, 5e-6) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_demodulated_mean_half_a_period_late_changes_sign():
+    time, value = chopped_wave(0.2)
+    assert fits.demodulated_mean(time, value, 8.5e-6, 5e-6) == pytest.approx(-0.2, rel=1e-3)
+
+
+def test_demodulated_mean_of_a_constant_is_zero():
+    time = np.linspace(0, 20e-6, 2001)
+    assert fits.demodulated_mean(time, np.full_like(time, 1.9), 6e-6, 5e-6) == pytest.approx(0, abs=1e-9)
+
+
+def test_demodulated_mean_beyond_the_run_fails():
+    time, value = chopped_wave(0.2)
+    with pytest.raises(fits.FitError):
+        fits.demodulated_mean(time, value, 14e-6, 5e-6)

@@ -67,3 +67,64 @@ def test_command_prints_the_figure(tmp_path, capsys):
     np.savetxt(path, np.column_stack([time, value]))
     assert thd.main([str(path), "--freq", "1e3"]) == 0
     assert "thd_dbc = -40.00" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# exact reading on the simulator's own points
+# ---------------------------------------------------------------------------
+def uneven_tone(third=0.0, second=0.0, offset=0.0):
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, 1.2e-3], rng.uniform(0.0, 1.2e-3, 40000))))
+    value = (0.4 * np.sin(2 * np.pi * 1e3 * time + 0.3)
+             + 0.4 * third * np.sin(2 * np.pi * 3e3 * time + 1.0)
+             + 0.4 * second * np.cos(2 * np.pi * 2e3 * time) + offset)
+    return time, value
+
+
+def test_exact_reading_of_third_harmonic():
+    amplitude = thd.exact_amplitudes(*uneven_tone(third=1e-4), 1e3, 0.2e-3, 1e-3)
+    assert amplitude[0] == pytest.approx(0.4, rel=1e-6)
+    assert 20 * np.log10(amplitude[2] / amplitude[0]) == pytest.approx(-80.0, abs=0.01)
+    assert amplitude[1] < 1e-9
+
+
+def test_exact_reading_tells_second_from_third():
+    amplitude = thd.exact_amplitudes(*uneven_tone(second=2e-4), 1e3, 0.2e-3, 1e-3)
+    assert 20 * np.log10(amplitude[1] / amplitude[0]) == pytest.approx(-73.98, abs=0.01)
+    assert amplitude[2] < 1e-9
+
+
+def test_exact_reading_ignores_offset():
+    plain = thd.exact_amplitudes(*uneven_tone(third=1e-3), 1e3, 0.2e-3, 1e-3)
+    shifted = thd.exact_amplitudes(*uneven_tone(third=1e-3, offset=1.9), 1e3, 0.2e-3, 1e-3)
+    assert np.allclose(plain, shifted, rtol=1e-6, atol=1e-10)
+
+
+def test_exact_reading_needs_whole_periods():
+    with pytest.raises(ValueError):
+        thd.exact_amplitudes(*uneven_tone(), 1e3, 0.2e-3, 0.9e-3 + 0.25e-3)
+
+
+def test_exact_window_beyond_record_fails():
+    with pytest.raises(ValueError):
+        thd.exact_amplitudes(*uneven_tone(), 1e3, 0.3e-3, 1e-3)
+
+
+def test_command_reads_difference_of_named_columns(tmp_path, capsys, monkeypatch):
+    time, value = uneven_tone(third=1e-4)
+    path = tmp_path / "tone.txt"
+    with open(path, "w") as handle:
+        handle.write(" time v(outp) v(outn)\n")
+        np.savetxt(handle, np.column_stack([time, 1.9 + value / 2, 1.9 - value / 2]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert thd.main(["tone.txt", "--freq", "1e3", "--start", "0.2e-3", "--length", "1e-3"]) == 0
+    out = capsys.readouterr().out
+    assert "fundamental_mv = 400.0000" in out
+    assert "hd3_dbc = -80.00" in out
+
+
+def test_names_below_the_first_line_fail(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("0.0 1.0\ntime value\n" + "\n".join("%d 1.0" % n for n in range(20)))
+    with pytest.raises(ValueError):
+        thd.read_record(str(path))
