@@ -62,7 +62,8 @@ CLN   OUTN 0 10p
 * clock edge, the code and mode inputs, the ramp nearing the delay line's
 * detector, the detector's rise, and the last two slow stages of the delay
 * line's reset-pulse chain, with 0.1 ns steps across the steepest part of the
-* last two
+* last two. The ramp's bound starts at 0.8 VDD, so that a step of up to
+* 20 ns cannot carry it past the detector's threshold (doc/failures.md, 29).
 NCLK  clk            VDDD step_clock
 NCAL  calin          VDDD step_input
 NC0   code0          VDDD step_input
@@ -78,7 +79,7 @@ NSTP1 xdut.xdelay.t1 VDD  step_steep
 NSTP2 xdut.xdelay.h4 VDD  step_steep
 .model step_clock step_guard low=1 high=1 bound=0.2n period=5u delay={clkhigh} window=4n
 .model step_input step_guard low=0.05 high=0.95 bound={bound_input}
-.model step_ramp  step_guard low=0.42 high=0.62 bound={bound_ramp}
+.model step_ramp  step_guard low=0.42 high=0.8  bound={bound_ramp}
 .model step_trip  step_guard low=0.12 high=0.75 bound={bound_trip}
 .model step_slow  step_guard low=0.2  high=0.8  bound={bound_slow}
 .model step_edge  step_guard low=0.1  high=0.97 bound={bound_edge}

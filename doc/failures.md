@@ -403,3 +403,83 @@ start seed 777 returned codes 9 to 10 at slow and 13 to 14 at fast, within
 0.34 to 1.20 codes below each CAL null (make review-seed). The search rows bound the
 found code against the CAL outputs read at it and at the next code after
 the search, and the early start fails them with 245.6 uV against 200 uV.
+
+## 29. Channel: time step too small in a long tone at slow
+
+A 1.2 ms tone through the channel at slow stopped on mismatch sample 10002
+of seed 1 with "Timestep too small" at 1.0576 ms, trouble with node
+xfix.ibias. Its deck, run again with more nodes saved, stopped at the same
+time after the same 131174 points. IBIAS was a bare gate node fed by the
+fixture's ideal 10 uA source, so it was suspected first, and the bias cell
+got 2 pF of cap_cmim from IBIAS to VSS (CB), which a bias input on a chip
+has anyway against the reference's noise and the kickback through the
+mirror. The same deck then ran through, but the next make thd run stopped
+sample 10001 at slow at 1.0876 ms, again naming xfix.ibias, so the capacitor
+had only moved the time points.
+
+Every saved node was quiet at the stop: IBIAS held 1.11475 V and the bias
+outputs moved by less than 0.1 mV. The named node is the first one that
+ngspice checks, and it fails when the whole iterate has run away, as in
+entry 12. The stop came 100.9 ns after a falling clock edge, where the delay
+line's ramp had just fallen through 0.62 VDD (1.869 V at 3.0 V) at 15 mV/ns
+after a step of 20 ns. The ramp's step bound acted only between 0.42 and
+0.62 VDD, so a step that began just above 0.62 VDD was free to run 20 ns,
+past the detector's threshold, and the detector, the latch and the phase
+drivers all switched inside one step, which is the runaway of entry 12.
+The short CI benches seldom put a time point there, and at slow the ramp's
+last unbounded step is longest.
+
+The fixture now bounds the step to 2 ns from 0.8 VDD down to 0.42 VDD, so
+the ramp enters the bound at least 0.18 VDD (about 36 ns at slow) before
+the threshold. The make thd run with it finished every tone, both samples
+at slow included. The 2 pF on IBIAS stays as the input's decoupling.
+
+## 30. Channel: THD on transistors 27 dB worse than the model
+
+A 1 kHz tone of 20 mV peak through the whole channel at code 12 (make thd,
+read over 0.2 to 1.2 ms) gave HD3 of -80.9 and -83.4 dBc on mismatch samples
+10001 and 10002 at typical, against -110 dBc from the model, whose only odd
+term was the amplifier's cubic from its DC sweep (k3 = -0.032 /V2). The
+channel was taken apart with these runs, at typical on nominal devices
+unless a sample is named (their decks are not kept):
+
+| Run | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) |
+|---|---|---|---|
+| whole channel, 0.2 to 1.2 ms | -104.3 | -82.9 | -93.6 |
+| whole channel, 2.2 ms run read over 1.2 to 2.2 ms | -116.6 | -82.7 | -91.7 |
+| averager driven from VREF, so that it does not load the output | -115.7 | -87.4 | -124.5 |
+| averager of ideal resistors and capacitors of the same values | -109.0 | -83.2 | -92.7 |
+| preamplifier held in auto-zero, its inputs open | -87.6 | -83.7 | -92.7 |
+| preamplifier inputs on VREF, the averager's far end open | -87.7 | -83.9 | -91.5 |
+
+Chopped DC levels from -25 to +25 mV through the bridge, modulator,
+amplifier, shaper, demodulator and output low-pass (no averager), read per
+period, gave a static HD3 at 20 mV of -85.7 dBc at the output, -86.4 dBc
+from the shaper output demodulated at the same delay, -86.2 dBc with ideal
+switches for the demodulator, and -92.3 dBc from the amplifier output
+demodulated at the same delay. The amplifier's DC sweep alone gives
+-110 dBc. So the main term is the amplifier's settling after each chopping
+edge, where its input steps by twice the signal (40 mV at 20 mV peak) and its
+pairs leave their linear range until the feedback catches up. Its
+demodulated area grows less than linearly with the step, and the shaper
+carries that settling to the demodulator. It belongs to the technique: in
+a chopper the amplifier settles from a full signal step twice a period.
+
+The model now takes its cubic term from such a block run (benches/model/chop.sp,
+eleven chopped levels demodulated at the delay of code 12), and gives -87.2
+dBc at typical against -87.4 dBc for the channel without the averager's
+load. The amplifier_half_feedback_tail fault still moves the model's THD,
+to -48.7 dBc at typical.
+
+The averager's load on the output adds the rest, about 4 to 5 dB of HD3 and
+an HD5 near -92 dBc, with HD3 at -115 to -122 deg from the phase of a
+static term. The averager is linear on its own (a 1 kHz tone of 0.2 V from
+ideal sources into it gave no harmonic above -176 dBc of its current), the
+ideal averager gives the same distortion, and so does the averager with its
+far end open, so neither the preamplifier's switched input nor the
+averager's resistors cause it. The 2.2 ms run reads the same HD3 as the
+1.2 ms run, so it is not a start-up transient in the window either (the
+HD2 near -104 dBc of the shorter run was one). How a linear load of some
+10 nA on each output raises the odd harmonics was not found. The model
+therefore stays 4 to 6 dB better than the transistors at typical; the
+attempts are recorded in doc/design_review.rst (finding 24).
