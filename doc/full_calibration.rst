@@ -409,5 +409,5 @@ The runs that failed or were stopped are listed here, with their cost.
 
 The following were not run: other corners, the 2 kOhm and 8 kOhm bridges,
 nominal devices, and more samples. The channel fixture
-(spice/fixture.spice) keeps its ramp bound from 0.62 VDD, so a channel
-bench below code 8 may meet the same stop. No such bench was run.
+(spice/fixture.spice) has bounded the ramp from 0.80 VDD as well since
+commit 39ebbf7 (doc/failures.md, 29).

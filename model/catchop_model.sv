@@ -23,7 +23,7 @@ module catchop_model #(
     // parameters fitted from the block runs
     // -----------------------------------------------------------------------
     real gain;           // DDA closed-loop gain
-    real k2, k3;         // DDA large-signal transfer, 1/V and 1/V^2
+    real k2, k3;         // DDA DC sweep, chopped chain, 1/V and 1/V^2
     real amp_wn;         // DDA closed-loop natural frequency, rad/s
     real amp_zeta;       // DDA closed-loop damping
     real amp_wz;         // DDA closed-loop zero, rad/s

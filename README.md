@@ -327,19 +327,23 @@ given.
 ### 5.1 Real-number model
 
 model/catchop_model.sv models the channel once per chopper half period. The
-bridge's source pole, the DDA (closed-loop gain, large-signal transfer to
-the third power, two poles with a zero and a third pole) and the shaper
-give the chain's step response s(t). Demodulating at delay d then gives the
+bridge's source pole, the DDA (closed-loop gain, two poles with a zero and a
+third pole) and the shaper give the chain's step response s(t). The signal
+passes a cubic term taken from chopped DC levels through the modulator, the
+DDA and the shaper, demodulated at the delay of code 12
+(benches/model/chop.sp), because the DDA settles from a step of twice the
+signal at every chopping edge and is less linear there than in its DC sweep
+(doc/failures.md, 30). Demodulating at delay d then gives the
 signal a gain g(d) and turns a kick of area A at the amplifier input into an
 input offset A (1 - 2 s(d)) / (T/2), which vanishes at the median of the
 spike. The pilot's kick applies in CAL. The output low-pass, the two
 averager poles and the comparator (offset, and Gaussian noise from a fixed
 seed) follow. Every parameter comes from block runs at the corner of the
 bench (scripts/model_params.py with the decks in benches/model/): DC sweeps
-and a step of the amplifier, steps of the shaper and the output low-pass,
-the averager in AC, the modulator's kicks with the servo and the bridge, the
-delay line at every code, and the comparator's offset (bisection) and noise
-(.noise estimate). No parameter is fitted to the channel's offset.
+and a step of the amplifier, the chopped levels, steps of the shaper and
+the output low-pass, the averager in AC, the modulator's kicks with the
+servo and the bridge, the delay line at every code, and the comparator's
+offset (bisection) and noise (.noise estimate). No parameter is fitted to the channel's offset.
 
 scripts/model_bench.py runs the three model benches. calibrate runs the
 model with the search logic from power-good to DONE. thd runs a 1 kHz tone

@@ -283,7 +283,8 @@ the next step spanned the detector's trip, the failure of entry 12. The
 sign-off's channel benches run at code 8 or above and the review sweeps
 start at code 2, so none had met code 0. The top cell's fixture
 (spice/fixture_top.spice) now bounds the ramp step from 0.80 VDD down, and
-the same rerun then passed 440 us. The channel fixture keeps 0.62 VDD.
+the same rerun then passed 440 us. The channel fixture kept 0.62 VDD until
+entry 29.
 
 ## 24. Model: calibration null 0.4 codes early
 
@@ -426,13 +427,21 @@ after a step of 20 ns. The ramp's step bound acted only between 0.42 and
 0.62 VDD, so a step that began just above 0.62 VDD was free to run 20 ns,
 past the detector's threshold, and the detector, the latch and the phase
 drivers all switched inside one step, which is the runaway of entry 12.
-The short CI benches seldom put a time point there, and at slow the ramp's
-last unbounded step is longest.
+It is the stop of entry 23, met there at code 0 with a fast ramp and met
+here at code 12 with a long unbounded step. The short CI benches seldom put
+a time point there, and at slow the ramp's last unbounded step is longest.
 
-The fixture now bounds the step to 2 ns from 0.8 VDD down to 0.42 VDD, so
-the ramp enters the bound at least 0.18 VDD (about 36 ns at slow) before
-the threshold. The make thd run with it finished every tone, both samples
-at slow included. The 2 pF on IBIAS stays as the input's decoupling.
+The channel fixture now bounds the step to 2 ns from 0.8 VDD down to
+0.42 VDD, as the top cell's fixture has since entry 23, so the ramp enters
+the bound at least 0.18 VDD (about 36 ns at slow) before the threshold. The
+two runs of make thd on commit 39ebbf7 finished every tone, both samples at
+slow included. The 2 pF on IBIAS stays as the input's decoupling.
+
+CB also changed the mismatch samples. The kit's mismatch draws depend on
+the device list, which CB extends in the first cell, and the DDA output offset of sample 10001 of seed 1
+at typical went from +31.5 to +5.9 mV and that of 10002 from -6.2 to
++13.8 mV, so figures of a sample number before and after commit 2c8e9aa
+belong to different parts.
 
 ## 30. Channel: THD on transistors 27 dB worse than the model
 
