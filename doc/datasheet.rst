@@ -115,7 +115,7 @@ without PGOOD, DONE and SAT, and takes CAL and CODE as inputs.
 =============================
 
 The characteristics over the corners are listed in the following table.
-Every figure comes from the .ci/run of commit 993f65e (``signoff run`` on
+Every figure comes from the .ci/run of commit c0c22c8 (``signoff run`` on
 signoff/catchop.toml, signoff/amp.toml and signoff/chopper_in.toml), unless
 the row says otherwise. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 85 C, best-case
@@ -139,16 +139,16 @@ real-number model with parameters from block runs at the same corner
      - Source
    * - Residual input offset after calibration
      - 4.3 kOhm, 3 mismatch samples at each corner
-     - 0.036
-     - 0.081 to 0.203
-     - 0.203
+     - 0.001
+     - 0.008 to 0.195
+     - 0.232
      - uV
      - mixed, cal
    * - Residual input offset after calibration
      - 2 kOhm and 8 kOhm, 3 samples each, tt
-     - 0.038
+     - 0.019
      -
-     - 0.279
+     - 0.343
      - uV
      - mixed, cal
    * - Input offset at code 12, nominal devices
@@ -196,15 +196,15 @@ real-number model with parameters from block runs at the same corner
    * - CMRR, quasi-static
      - nominal devices
      - 134.9
-     - 161.4
+     - 154.3
      -
      - dB
      - mixed, cmrr
    * - CMRR with mismatch
      - 3 samples, tt
-     - 124.1
-     - 127.2
-     - 145.6
+     - 129.2
+     - 133.6
+     - 134.4
      - dB
      - mixed, cmrr
    * - Start-up from a 10 us supply ramp or rail-clamped outputs
@@ -273,14 +273,42 @@ real-number model with parameters from block runs at the same corner
    * - THD, 1 kHz, 20 mV peak, code 12
      -
      -
-     - -110.0
-     - -108.6
+     - -87.2
+     - -83.8
      - dBc
      - model, thd
+   * - THD, 1 kHz, 20 mV peak, code 12
+     - samples 10001, 10002, section 3.1
+     - -87.2 (slow)
+     - -83.0, -82.4
+     - -82.0 (fast)
+     - dBc
+     - mixed, make thd
+   * - Output ripple, peak to peak
+     - found code, no input, 3 samples at each corner, section 3.2
+     - 2.1
+     - 2.5 to 27.6
+     - 31.7
+     - mV
+     - mixed, cal
+   * - PSRR of the offset, VDD and VDDD
+     - +-100 mV, 3 samples, tt, section 3.3
+     - 126.6 (VDDD)
+     -
+     -
+     - dB
+     - mixed, make psrr
+   * - Offset change over -40 to 85 C
+     - code of 27 C kept, 3 samples and nominal, section 3.4
+     -
+     -
+     - 0.24
+     - uV
+     - mixed, make drift
    * - Model error on the CAL-mode offset, codes 8 to 16
      - over the larger of 5 uV and 10%, tt
      -
-     - 0.38
+     - 0.29
      -
      -
      - model against mixed, agree
@@ -297,6 +325,253 @@ self-checking bench with no failure in 225 checks, and has no unknown output
 after reset (sar_bench, sar_reset, flow). Its setup slack is 3997.8 ns at
 the slow corner and 3999.1 ns at the fast corner, and its hold slack 0.29
 and 0.12 ns.
+
+3.1 Distortion
+--------------
+
+The harmonic distortion of a 1 kHz tone at code 12 on transistors is listed
+in the following table, from the two runs of ``make thd`` on commit 39ebbf7
+(4.3 kOhm, mismatch samples 10001 and 10002 of seed 1). Each run simulates
+1.2 ms with the tone from 100 us on and reads the harmonics over the last
+millisecond from the simulator's own points (scripts/thd.py), and costs
+about 19 CPU minutes on a loaded machine. HD2 below about -100 dBc is not
+resolved by the 1.2 ms run, because the averager's start-up still leaks into
+it; a 2.2 ms run read over its last millisecond gave -116.6 dBc on nominal
+devices and the same HD3 within 0.2 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Corner, tone
+     - Sample
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - HD5 (dBc)
+     - THD (dBc)
+   * - tt, 10 mV peak
+     - 10001
+     - -110.3
+     - -81.2
+     - -95.3
+     - -81.0
+   * - tt, 10 mV peak
+     - 10002
+     - -100.9
+     - -81.2
+     - -96.3
+     - -81.0
+   * - tt, 20 mV peak
+     - 10001
+     - -104.5
+     - -83.5
+     - -94.0
+     - -83.0
+   * - tt, 20 mV peak
+     - 10002
+     - -101.9
+     - -82.9
+     - -94.1
+     - -82.4
+   * - slow, 20 mV peak
+     - 10001
+     - -97.0
+     - -88.7
+     - -98.9
+     - -87.2
+   * - slow, 20 mV peak
+     - 10002
+     - -95.9
+     - -87.2
+     - -98.1
+     - -85.9
+   * - fast, 20 mV peak
+     - 10001
+     - -113.0
+     - -83.1
+     - -90.0
+     - -82.1
+   * - fast, 20 mV peak
+     - 10002
+     - -108.0
+     - -83.0
+     - -90.0
+     - -82.0
+
+The model gives -87.2, -83.8 and -87.3 dBc at typical, slow and fast for
+20 mV peak on nominal devices (thd bench, .ci/run of c0c22c8). Its cubic
+term comes from chopped DC levels through the modulator, the amplifier and
+the shaper, demodulated at the delay of code 12 (benches/model/chop.sp):
+the amplifier settles from a step of twice the signal at every chopping
+edge, which is the main source of HD3, and the channel with the averager
+disconnected from the output read -87.4 dBc at typical on nominal devices,
+within 0.2 dB of the model (a diagnostic run of doc/failures.md, 30). The averager's load on the output adds 4 to 5 dB more HD3 and an
+HD5 near -92 dBc at typical and fast through a mechanism that has not been
+found, so the model is 4.2 to 5.2 dB better than the transistors at typical
+and fast and 2.1 to 3.4 dB worse at slow (doc/failures.md, 30).
+
+3.2 Output ripple
+-----------------
+
+The DDA's own offset is DC at its output, and the demodulator turns it into
+a 200 kHz square wave that the output low-pass passes. The differential
+ripple at the output, read over one period at the found code with no input,
+is listed in the following table beside the DDA output offset of the same
+period (cal bench, 4.3 kOhm, the three mismatch samples of the sign-off,
+.ci/run of c0c22c8). The 200 kHz amplitude is the peak of the fundamental
+over that period. No limit is set, and the ripple stays at about 0.9 to 1.2
+times the DDA output offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Corner
+     - Sample
+     - Peak to peak (mV)
+     - 200 kHz amplitude (mV)
+     - DDA output offset (mV)
+   * - tt
+     - 1
+     - 2.52
+     - 1.06
+     - -2.42
+   * - tt
+     - 2
+     - 27.60
+     - 11.63
+     - +26.45
+   * - tt
+     - 3
+     - 20.11
+     - 8.47
+     - -19.28
+   * - slow
+     - 1
+     - 2.08
+     - 0.87
+     - -2.27
+   * - slow
+     - 2
+     - 23.99
+     - 10.00
+     - +26.22
+   * - slow
+     - 3
+     - 18.32
+     - 7.64
+     - -20.03
+   * - fast
+     - 1
+     - 2.92
+     - 1.24
+     - -2.45
+   * - fast
+     - 2
+     - 31.72
+     - 13.56
+     - +26.68
+   * - fast
+     - 3
+     - 22.13
+     - 9.46
+     - -18.61
+
+On nominal devices the ripple is 0.014 to 0.030 mV peak to peak.
+
+3.3 Supply rejection
+--------------------
+
+The offset's rejection of supply steps is listed in the following table,
+from ``make psrr`` on commit 39ebbf7 (typical, code 12, 4.3 kOhm, mismatch
+samples 10001 to 10003 of seed 1, about 8.7 CPU minutes a sample). Each
+supply steps by +100 and -100 mV with 1 us edges, and the offset is read four
+blocks after each step, when two readings two blocks apart agree within
+the resolution given. PSRR is 20 log10 of 100 mV over the larger change of
+the input-referred offset. CLK, CAL and the code inputs keep their nominal
+levels while the VDDD pin steps, as from a driver outside the channel. On
+VDD the change stays below the reading's resolution, so the figure is a
+bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16 16
+
+   * - Sample
+     - Offset (uV)
+     - Resolution (uV)
+     - VDD change (uV)
+     - PSRR VDD (dB)
+     - PSRR VDDD (dB)
+   * - 10001
+     - +0.034
+     - 0.031
+     - 0.002
+     - >= 129.8
+     - 131.8
+   * - 10002
+     - -0.095
+     - 0.007
+     - 0.004
+     - >= 138.7
+     - 126.6
+   * - 10003
+     - +0.068
+     - 0.028
+     - 0.007
+     - >= 129.0
+     - 148.0
+
+The VDDD changes are 0.026, 0.047 and 0.004 uV, so 126.6 dB is measured on
+sample 10002, and the bounds allowing for the resolution are 125.0, 125.3
+and 129.9 dB.
+
+3.4 Offset drift
+----------------
+
+The cal bench was run at -40, 27 and 85 C on typical devices and 3.3 V, and
+after the search it read the offset at codes 10 to 14 (``make drift`` on
+commit 39ebbf7, 4.3 kOhm, samples 10001 to 10003 of seed 1 and nominal
+devices, about 6.3 CPU minutes a run). The offset with the code found at
+27 C kept, and the code that the search finds at each temperature, are
+listed in the following table. Offsets are input-referred and signed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24 24
+
+   * - Sample
+     - Code at 27 C
+     - Offset at that code, -40 / 27 / 85 C (uV)
+     - Found code, -40 / 27 / 85 C
+     - CAL null, -40 / 27 / 85 C
+   * - 10001
+     - 12
+     - +0.132 / +0.035 / -0.006
+     - 11 / 12 / 12
+     - 11.74 / 12.32 / 12.94
+   * - 10002
+     - 13
+     - +0.054 / -0.110 / -0.182
+     - 12 / 13 / 13
+     - 12.51 / 13.06 / 13.65
+   * - 10003
+     - 12
+     - +0.088 / +0.070 / +0.079
+     - 11 / 12 / 12
+     - 12.00 / 12.56 / 13.16
+   * - nominal
+     - 12
+     - +0.074 / +0.034 / +0.026
+     - 11 / 12 / 12
+     - 11.73 / 12.34 / 12.95
+
+The CAL null moves by 1.2 codes from -40 to 85 C, about 0.01 code per
+kelvin. With the
+code of 27 C kept, the offset moves by at most 0.24 uV over the whole range,
+far inside the 20 uV of the specification, so a background recalibration
+would have to follow about one code over the temperature range and is not
+needed for the offset.
 
 4. Calibration sequence
 =======================
@@ -354,8 +629,9 @@ DONE 3.046 ms after PGOOD and residual offsets of -0.261 and +0.088 uV.
 
 The input-referred offset against the delay code in both modes, from the
 review-cal and review-normal null sweeps at typical with 4.3 kOhm on nominal
-devices, is plotted below. Those runs were made on commit 1a7fabe, whose
-circuits the signed-off commit keeps unchanged. The calibration-mode offset
+devices, is plotted below. Those runs were made on commit 1a7fabe, before
+the bias input's 2 pF and the ramp bound of doc/failures.md, 29, and were
+not run again. The calibration-mode offset
 crosses zero between codes 11 and 14. In normal mode the nominal channel has
 no spike to cancel, so its offset stays below 0.3 uV at every code, and the
 offset of a real part is set by its mismatch.
@@ -415,8 +691,10 @@ The following items are open.
   its nulling resistor) is not caught, because the servo keeps 48.7 to
   52.5 deg of phase margin without that resistor. It stands in
   signoff/pending as a listed miss.
-- The output ripple, PSRR, offset drift and THD on transistors are not
-  yet given.
+- The model's THD is 4.2 to 5.2 dB better than the transistors' at typical
+  and fast, because the averager's load adds distortion through a mechanism
+  that was not found (doc/failures.md, 30). No limit is set on the output
+  ripple.
 - The full calibration on transistors ran at typical on two mismatch samples
   only.
 - Only the amplifier and the modulator are drawn.

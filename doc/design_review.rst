@@ -269,10 +269,13 @@ The findings and their present coverage are listed in the following table.
      - The output ripple (33 and 6.4 mV peak to peak on two samples at
        typical) is in no row and no datasheet line.
      - major
-     - Open. The ripple, with the DDA's output offset beside it, is to be
-       measured on every mismatch sample and corner with the THD, PSRR and
-       drift figures of the datasheet.
-     - Not covered yet.
+     - The cal bench prints the ripple at the found code (peak to peak and
+       its 200 kHz amplitude) and the DDA output offset of the same period
+       on every run. No limit is set; a ripple reduction loop is a later
+       change of the architecture.
+     - cal bench on the three samples of every corner, datasheet
+       section 3.2 (.ci/run of c0c22c8): 2.1 to 31.7 mV peak to peak for DDA
+       offsets of 2.3 to 26.7 mV.
    * - 19
      - A later search start and exact reads add CPU to a run that already
        takes most of the 150 CPU minutes, before the drawn leaves add
@@ -313,6 +316,33 @@ The findings and their present coverage are listed in the following table.
        typical, 2.18 at fast, 2.37 at slow). Preset levels are set as a
        difference from a round base, since ``alter`` takes six digits.
      - review-settle (section 3.4).
+   * - 24
+     - The datasheet's THD was the model's (-110 dBc), whose only odd term
+       was the DDA's cubic from its DC sweep, while the channel on
+       transistors gave HD3 of -81 to -83 dBc at typical.
+     - major
+     - The channel was taken apart (doc/failures.md, 30). The main term is
+       the DDA's settling from a step of twice the signal at every chopping
+       edge, and the model now takes its cubic from chopped DC levels
+       through modulator, DDA and shaper (benches/model/chop.sp). The
+       averager's load adds 4 to 5 dB through a mechanism not found.
+       Attempts on the model's agreement: the DC cubic (27.6 dB apart at
+       typical), the chopped cubic (4.2 to 4.8 dB apart at typical, within
+       0.2 dB of the channel without the averager's load), and ideal
+       resistors, capacitors and demodulator switches in the averager's
+       path, which left the added distortion unchanged, so no model term
+       for it could be taken from a block.
+     - make thd (datasheet, section 3.1); thd bench; section 3.5.
+   * - 25
+     - A 1.2 ms tone at slow stopped on sample 10002 with "Timestep too
+       small" at 1.0576 ms, naming xfix.ibias.
+     - major
+     - The step that failed began with the delay line's ramp just above
+       its step bound (0.62 VDD) and ran 20 ns past the detector's
+       threshold. The channel fixture now bounds the ramp from 0.8 VDD, as
+       the top cell's fixture does (doc/failures.md, 29). The bias input
+       also got 2 pF of decoupling, which alone did not cure the stop.
+     - make thd at slow on two samples, both finished (section 3.5).
 
 3. Review runs
 ==============
@@ -585,6 +615,49 @@ ripple, and their figures keep the reads of section 3.2 and 3.3 with their
        code 12 and 25.9962 dB at reltol 1e-3 in review-settle's nominal
        run. Halving reltol moves the offset by 0.0001 uV.
 
+
+3.5 Figures on transistors
+--------------------------
+
+The runs below cover findings 18, 24 and 25. make thd, make psrr and make
+drift ran on commit 39ebbf7, the ripple in the .ci/run of c0c22c8, whose
+circuits and benches are the same. The diagnostic tones of finding 24 ran
+on nominal devices at typical on the circuits of 2c8e9aa before the bias
+capacitor, and their decks are not kept; doc/failures.md, 30 lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Run (make target)
+     - What it does
+     - Result
+   * - thd
+     - 1 kHz tone at code 12, read over 0.2 to 1.2 ms, samples 10001 and
+       10002 of seed 1, 10 and 20 mV peak at typical, 20 mV at slow and
+       fast
+     - HD3 -81.2 dBc at 10 mV and -83.5 and -82.9 dBc at 20 mV at typical,
+       -88.7 and -87.2 at slow, -83.1 and -83.0 at fast. Every run
+       finished, both slow ones included (151.6 CPU minutes on a loaded
+       machine).
+   * - psrr
+     - +-100 mV steps on VDD and VDDD at code 12, samples 10001 to 10003
+     - VDD at least 129.0 dB (the change stays below the reading's
+       resolution), VDDD 126.6 to 148.0 dB (25.9 CPU minutes).
+   * - drift
+     - cal bench at -40, 27 and 85 C with the offset read at codes 10 to 14,
+       samples 10001 to 10003 and nominal devices
+     - The CAL null moves by 1.2 codes over the range, and the offset at
+       the code found at 27 C by at most 0.24 uV (75.4 CPU minutes for 12
+       runs).
+   * - channel apart (not a make target)
+     - tone with the averager off the output, with an ideal averager, with
+       ideal demodulator switches, with the preamplifier held in auto-zero,
+       and a 2.2 ms tone; chopped DC levels through modulator, DDA, shaper
+       and demodulator
+     - HD3 -87.4 dBc without the averager's load against -82.9 dBc whole;
+       the chopped levels give -85.7 dBc at the output and -92.3 dBc at the
+       DDA's output, and the DDA's DC sweep -110 dBc.
 
 4. Crossings
 ============

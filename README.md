@@ -71,7 +71,7 @@ demodulator delay is too short, so the search keeps the trial bit.
 
 ## 3. Results
 
-The figures below come from `.ci/run` in a clean clone of commit 993f65e on
+The figures below come from `.ci/run` in a clean clone of commit c0c22c8 on
 2026-12-25, which runs `signoff run` whole on every configuration. The
 datasheet (doc/datasheet.rst) gives them as minimum, typical and maximum
 with its typical curves. In signoff/catchop.toml the amplifier and the
@@ -80,9 +80,11 @@ other block is its schematic netlist with estimated wire loads. The
 sign-off's row text calls that mixed channel "the schematic"; its notes
 list the blocks that stay schematic. The column "tt, schematic" repeats the
 typical run with both drawn blocks as schematics (`signoff sim ...
---schematic` on commit e8b265f, whose circuits 993f65e keeps, nominal
-devices); it is left empty for the rows whose reading has changed since
-(doc/failures.md, 27). cal_time, thd and model_agreement come from the
+--schematic` on commit e8b265f, nominal devices, before the bias input's
+2 pF and the ramp bound of doc/failures.md, 29); it is left empty for the
+rows whose reading has changed since (doc/failures.md, 27). The mismatch
+samples of this run are other parts than those of runs before commit
+2c8e9aa, because the bias capacitor changed the draws (doc/failures.md, 29). cal_time, thd and model_agreement come from the
 real-number model with parameters from block runs at the same corner
 (section 5.1), and the logic rows from Icarus and the stock flow at no
 analog corner. Offsets are magnitudes, and their signs are mixed.
@@ -90,24 +92,24 @@ analog corner. Offsets are magnitudes, and their signs are mixed.
 | Row (bench) | Limit | tt, schematic | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
 | tone_typical, tone (channel) | 25 to 27 dB | 25.93 | 25.94 | 25.86 | 25.99 | met |
-| offset_4k3 (cal), 3 samples | <= 20 uV | | 0.145, 0.203, 0.081 | 0.071, 0.049, 0.036 | 0.133, 0.161, 0.110 | met |
-| offset_2k (cal), 3 samples | <= 20 uV | | 0.160, 0.202, 0.059 | | | met |
-| offset_8k (cal), 3 samples | <= 20 uV | | 0.137, 0.038, 0.279 | | | met |
+| offset_4k3 (cal), 3 samples | <= 20 uV | | 0.008, 0.195, 0.099 | 0.005, 0.185, 0.001 | 0.007, 0.232, 0.043 | met |
+| offset_2k (cal), 3 samples | <= 20 uV | | 0.019, 0.179, 0.080 | | | met |
+| offset_8k (cal), 3 samples | <= 20 uV | | 0.145, 0.343, 0.117 | | | met |
 | offset_code12 (cal), stretch | <= 20 uV | | 0.034 | 0.098 | 0.008 | met |
 | offset_stretch (cal), stretch | <= 5 uV | | 0.031 | 0.059 | 0.007 | met |
 | gain (cal) | 25.5 to 26.5 dB | | 26.00 | 25.93 | 26.05 | met |
 | bandwidth (bw) | >= 40 kHz | 75.9 | 75.9 | 64.5 | 87.3 | met |
 | noise (noise, .noise estimate) | <= 30 nV/rtHz | 15.8 | 15.8 | 14.1 | 17.1 | met |
 | supply (supply) | <= 1.2 mA | 0.649 | 0.649 | | | met |
-| cmrr (cmrr, quasi-static), stretch | >= 90 dB | | 161.4 | 134.9 | 154.5 | met |
-| cmrr_mismatch (cmrr), 3 samples, stretch | >= 90 dB | | 127.2, 124.1, 145.6 | | | met |
+| cmrr (cmrr, quasi-static), stretch | >= 90 dB | | 154.3 | 134.9 | 154.8 | met |
+| cmrr_mismatch (cmrr), 3 samples, stretch | >= 90 dB | | 133.6, 129.2, 134.4 | | | met |
 | amp_pm_dm (amp_loop) | >= 60 deg | 82.5 | 81.3 | 82.0 | 80.5 | met |
 | amp_pm_cm (amp_loop) | >= 45 deg | 73.8 | 70.4 | 76.6 | 63.0 | met |
 | servo_pm (servo_loop) | >= 45 deg | 74.9 | 75.1 | 81.1 | 69.4 | met |
 | startup (startup) | <= 100 us | 57.5 | 57.5 | 57.5 | 57.9 | met |
 | cal_time (calibrate, model with the logic) | <= 4 ms | | 3.05 | 3.05 | 3.05 | met |
-| thd (thd, model) | <= -70 dBc | | -110.0 | -108.6 | -109.5 | met |
-| model_agreement (agree, model against transistors) | <= 1 | | 0.38 | | | met |
+| thd (thd, model) | <= -70 dBc | | -87.2 | -83.8 | -87.3 | met |
+| model_agreement (agree, model against transistors) | <= 1 | | 0.29 | | | met |
 | logic_bench (sar_bench), checks | 0 failures, >= 100 checks | | 0 of 225 | | | met |
 | logic_reset (sar_reset) | 0 unknown outputs | | 0 | | | met |
 | flow_violations (flow) | 0 | | 0 | | | met |
@@ -121,7 +123,7 @@ in the same run, which are listed in the following table.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| search_4k3 (cal), 3 samples | <= 200 uV | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| search_4k3 (cal), 3 samples | <= 200 uV | 0, 0, 0 | 0, 0, 51.7 | 0, 0, 0 |
 | search_2k, search_8k (cal), 3 samples each | <= 200 uV | 0 for all six | | |
 | search_nominal (cal) | <= 200 uV | 0 | 0 | 0 |
 | delay_monotonic, delay_duty (delay_line) | rising, <= 1 ns | yes, 0.13 | yes, 0.10 | yes, 0.02 |
@@ -135,16 +137,14 @@ in the same run, which are listed in the following table.
 The search rows give the smallest comparator offset at the averager that
 explains the found code against the CAL outputs read at it and at the next
 code after the search, within the comparator's budget of 200 uV. The cal
-runs found codes 11 to 12 at typical, 9 to 10 at slow and 13 to 14 at fast,
-0.24 to 0.90 codes below the CAL null read in the same run, and never
-raised SAT. Of the 90 trials, one split its decisions: trial 14 of sample
-2 at fast, at +95.8 uV of CAL output, where one of three came low and the
-majority kept the bit. amp_startup is the amplifier alone, released from either rail
+runs found code 12 at typical, 9 to 10 at slow and 13 to 14 at fast,
+0.06 to 1.14 codes below the CAL null read in the same run, and never
+raised SAT. None of the 90 trials split its decisions. amp_startup is the amplifier alone, released from either rail
 or after a 10 us supply ramp; the startup row times the whole channel. The
 model's search found codes 12, 10 and 14 at typical, slow and fast, beside
 nulls at 12.28, 10.34 and 14.10 (calibrate). In agree the model read 65.8,
-34.0, 4.3, -24.5 and -48.7 uV at codes 8 to 16 in CAL, against 66.8, 35.4,
-5.8, -22.8 and -46.8 uV on transistors, so the worst error is 1.9 uV at
+34.0, 4.3, -24.5 and -48.7 uV at codes 8 to 16 in CAL, against 66.5, 35.1,
+5.5, -23.2 and -47.2 uV on transistors, so the worst error is 1.45 uV at
 code 16 against its allowance of 5 uV.
 
 The drawn blocks are signed off on their own in signoff/amp.toml and
@@ -168,8 +168,8 @@ every clock track couples into both alike (doc/design_review.rst, L1).
 
 ![chopper_in layout](doc/chopper_in_layout.png)
 
-The tone at the output of the channel bench at typical, from the same run
-(scripts/plot_tone.py):
+The tone at the output of the channel bench at typical, from the .ci/run of
+993f65e (scripts/plot_tone.py):
 
 ![channel tone at tt](doc/channel_tone_tt.png)
 
@@ -184,8 +184,33 @@ caught it in that run.
 | amp_divider_short | a divider segment of the amplifier shorted in the layout | LVS of signoff/amp.toml | caught: the feedback resistor reads L=351 um against 468 um |
 | servo_small_miller | the servo's Miller capacitor drawn 20 um square instead of 63 um | servo_pm | caught: 18.5, 22.5 and 14.9 deg at tt, slow and fast |
 | servo_no_nulling | the servo's Miller capacitor tied past its nulling resistor | servo_pm | missed: 50.6, 52.5 and 48.7 deg, a listed miss in signoff/pending |
-| amp_half_feedback_tail | the amplifier's feedback-pair tail of four mirror units instead of eight, in schematic and layout | thd (model) | caught: -47.8, -46.8 and -48.9 dBc at tt, slow and fast |
+| amp_half_feedback_tail | the amplifier's feedback-pair tail of four mirror units instead of eight, in schematic and layout | thd (model) | caught: -48.7, -47.6 and -49.9 dBc at tt, slow and fast |
 | sar_minority | the search logic keeps the bit on fewer than 16 highs of 32 | logic_bench | caught: 66 failures |
+
+### 3.2 Figures on transistors
+
+Distortion, output ripple, supply rejection and offset drift come from the
+channel on transistors (amplifier and modulator extracted), each from the
+run named below, and are given in full in the datasheet, section 3.
+
+| Figure | Conditions | Result | Run |
+|---|---|---|---|
+| THD, 1 kHz, 20 mV peak | samples 10001, 10002 of seed 1 | -83.0, -82.4 dBc at tt; -87.2, -85.9 at slow; -82.1, -82.0 at fast | make thd on 39ebbf7 |
+| THD, 1 kHz, 10 mV peak | same samples, tt | -81.0, -81.0 dBc | make thd on 39ebbf7 |
+| THD, model, 20 mV peak | nominal parameters | -87.2, -83.8, -87.3 dBc at tt, slow, fast | thd bench, .ci/run of c0c22c8 |
+| Output ripple, peak to peak | the three samples of the sign-off, 4.3 kOhm, found code | 2.5, 27.6, 20.1 mV at tt; 2.1, 24.0, 18.3 at slow; 2.9, 31.7, 22.1 at fast | cal bench, .ci/run of c0c22c8 |
+| Ripple, 200 kHz amplitude | same | 1.06, 11.6, 8.5 mV at tt; 0.87, 10.0, 7.6 at slow; 1.24, 13.6, 9.5 at fast | same |
+| DDA output offset | same | -2.4, +26.4, -19.3 mV at tt; -2.3, +26.2, -20.0 at slow; -2.5, +26.7, -18.6 at fast | same |
+| PSRR, VDD | samples 10001 to 10003, tt, +-100 mV | at least 129.0 dB (below the reading's resolution) | make psrr on 39ebbf7 |
+| PSRR, VDDD | same | 131.8, 126.6, 148.0 dB | make psrr on 39ebbf7 |
+| Offset drift, code of 27 C kept | samples 10001 to 10003 and nominal, -40 to 85 C | at most 0.24 uV of change | make drift on 39ebbf7 |
+| CAL null over temperature | same | moves by 1.2 codes from -40 to 85 C | make drift on 39ebbf7 |
+
+The model's THD agrees with the transistors within 2.1 to 3.4 dB at slow but
+is 4.2 to 5.2 dB better at typical and fast. Its cubic term comes from
+chopped DC levels through the amplifier, which is the main source of HD3,
+and the averager's load on the output adds the rest through a mechanism
+that was not found (doc/failures.md, 30). No limit is set on the ripple.
 
 ## 4. Building and checking
 
@@ -226,7 +251,11 @@ makes the design-review runs of doc/design_review.rst (section 3) and
 outside the sign-off, into build/review/ and build/crossings/. `make
 full-cal` runs the power-up calibration of the top cell with the search
 logic, about an hour on two cores, into build/full_cal/
-(doc/full_calibration.rst).
+(doc/full_calibration.rst). `make thd`, `make psrr` and `make drift` make
+the figures of section 3.2 into build/thd/, build/psrr/ and build/drift/:
+eight 1.2 ms tones (about 14 CPU minutes each on a quiet machine), three
+supply-step runs (about 9 each) and twelve cal runs at -40, 27 and 85 C
+(about 5 each).
 
 ## 5. Benches
 
@@ -309,7 +338,13 @@ given.
   predicted from the steps before, reads the offset in the third block
   after CAL, 25 to 30 us after the change, and reads both offsets before
   the +-10 mV steps, whose tail lasts beyond one block (doc/failures.md,
-  14).
+  14). The last block at the found code also gives the output ripple and
+  the DDA output offset. For make drift, drift_first and drift_last read
+  the offset at a range of codes after code 12.
+- tone (make thd, review/thd.toml) runs a 1 kHz tone for 1.2 ms and reads
+  the harmonics over the last millisecond, and psrr (make psrr,
+  review/psrr.toml) steps each supply by +-100 mV through a series PWL
+  source with 1 us edges and reads the offset four blocks after each step.
 - startup clamps the amplifier outputs to each rail through 10 Ohm bench
   conductances at 60 and 95 us.
 - delay_line is one ramp shared by both clock edges rather than an even chain
@@ -359,43 +394,43 @@ logic is recorded in doc/full_calibration.rst.
 
 ## 6. Simulation cost
 
-The .ci/run of commit 993f65e in a clean clone took 14.4 minutes on 8 cores
-and 99.7 CPU minutes (user and system time of the whole run, GNU time),
-against 138.3 CPU minutes for commit 8b598b9 a day earlier, whose cal runs
-simulated about 220 us each against about 260 us now. A second clean-clone
-.ci/run, of commit b213e0b, which changes only documents and a comment,
-gave the same figures in 17.0 minutes and 117.1 CPU minutes on the same
-machine, so the CPU time of a whole run varies by some 15% from run to run. The
-time of each run, from the first to the last file of its run folder, is
-summed per bench in the following table. Those are wall times of runs that
-shared the 8 cores, so they sum to 98 minutes. The fault runs, about
-46 seconds of wall time for the four faults of signoff/catchop.toml, are
-left out. The shares are those of the plan's budget of 150 CPU minutes.
+The .ci/run of commit c0c22c8 in a clean clone took 17.4 minutes on 8 cores
+and 111.3 CPU minutes (user and system time of the whole run, GNU time) on
+a machine that ran nothing else. The .ci/run of 993f65e took 99.7 CPU
+minutes, and a second one of b213e0b 117.1, so the CPU time of a whole run
+varies by some 15% from run to run. The chopped levels that the model
+benches now simulate (benches/model/chop.sp, about 50 CPU seconds in each
+of the nine model runs) add about 7 minutes. An earlier .ci/run of
+39ebbf7, with the same circuits and benches, shared the machine with about
+20 other simulations and took 139.4 CPU minutes in 54 minutes, so a loaded
+machine inflates the CPU time by about a quarter. The time of each run,
+from the first to the last file of its run folder, is summed per bench in
+the following table. Those are wall times of runs that shared the 8 cores,
+so they sum to 107 minutes. The fault runs, about 2 minutes of wall time
+for the four faults of signoff/catchop.toml, are left out. The shares are
+those of the plan's budget of 150 CPU minutes.
 
 | Bench | Runs | Minutes in all | Minutes a run | Share of the budget |
 |---|---|---|---|---|
-| cal | 18 | 61.1 | 3.4 | 4 a run (72) |
+| cal | 18 | 61.8 | 3.4 | 4 a run (72) |
+| comparator | 6 | 6.1 | 1.0 | block benches and drawn blocks, 20 together |
 | startup | 3 | 5.9 | 2.0 | 2 a run |
-| comparator | 6 | 5.7 | 0.9 | block benches and drawn blocks, 20 together |
-| cmrr | 6 | 5.5 | 0.9 | 2 a run |
-| channel | 3 | 4.6 | 1.6 | 2 a run |
-| bw | 3 | 3.7 | 1.2 | 2 a run |
-| chopper_in (signoff/chopper_in.toml) | 3 | 2.6 | 0.9 | block benches and drawn blocks |
-| agree (model and transistors) | 1 | 2.3 | 2.3 | model benches, faults and flow, 25 together |
+| cmrr | 6 | 5.7 | 0.9 | 2 a run |
+| channel | 3 | 5.2 | 1.7 | 2 a run |
+| calibrate (model) | 3 | 4.7 | 1.6 | model benches, faults and flow, 25 together |
+| bw | 3 | 3.9 | 1.3 | 2 a run |
+| thd (model) | 3 | 3.7 | 1.2 | model benches, faults and flow |
+| agree (model and transistors) | 1 | 3.3 | 3.3 | model benches, faults and flow |
+| chopper_in (signoff/chopper_in.toml) | 3 | 2.7 | 0.9 | block benches and drawn blocks |
 | delay_line | 3 | 1.8 | 0.6 | block benches and drawn blocks |
-| calibrate (model) | 3 | 1.8 | 0.6 | model benches, faults and flow |
 | flow | 1 | 0.9 | 0.9 | model benches, faults and flow |
-| thd (model) | 3 | 0.8 | 0.3 | model benches, faults and flow |
-| phase_gen | 3 | 0.6 | 0.2 | block benches and drawn blocks |
+| phase_gen | 3 | 0.7 | 0.2 | block benches and drawn blocks |
 | supply | 1 | 0.5 | 0.5 | 2 a run |
-| amp_startup, noise, amp_loop, avg_load, servo_loop, amp_loop of signoff/amp.toml | 18 | 0.3 | under 0.1 | block benches and drawn blocks |
-| sar_bench, sar_reset | 2 | 0.2 | 0.1 | model benches, faults and flow |
+| amp_startup, noise, amp_loop, avg_load, servo_loop, amp_loop of signoff/amp.toml | 18 | 0.2 | under 0.1 | block benches and drawn blocks |
+| sar_bench, sar_reset | 2 | 0.1 | 0.1 | model benches, faults and flow |
 
 The whole run stays within the project's budget of 150 CPU minutes, and on
-2 cores within CI's 120 minutes, with about 50 CPU minutes left for the
-analog configurations of the leaves still to be drawn. Every bench is now
-within its share. The cal bench's later search start, the reads at the
-found code and the next one, and whole-period blocks add about 40 us to
-each run. The cal runs nonetheless took less wall time than in
-the run of 8b598b9; the two runs were made on different days and are not
-a controlled comparison of the benches.
+2 cores within CI's 120 minutes, with about 39 CPU minutes left for the
+analog configurations of the leaves still to be drawn. The model benches,
+their faults and the flow now take about 21 of their 25 minutes. The
+make targets of section 3.2 run outside CI.

@@ -445,12 +445,13 @@ belong to different parts.
 
 ## 30. Channel: THD on transistors 27 dB worse than the model
 
-A 1 kHz tone of 20 mV peak through the whole channel at code 12 (make thd,
-read over 0.2 to 1.2 ms) gave HD3 of -80.9 and -83.4 dBc on mismatch samples
-10001 and 10002 at typical, against -110 dBc from the model, whose only odd
-term was the amplifier's cubic from its DC sweep (k3 = -0.032 /V2). The
-channel was taken apart with these runs, at typical on nominal devices
-unless a sample is named (their decks are not kept):
+A 1 kHz tone of 20 mV peak through the whole channel at code 12 (the tone
+bench of make thd on the circuits of 66e3cd9, read over 0.2 to 1.2 ms) gave
+HD3 of -80.9 and -83.4 dBc on mismatch samples 10001 and 10002 at typical,
+against -110 dBc from the model, whose only odd term was the amplifier's
+cubic from its DC sweep (k3 = -0.032 /V2). The channel was taken apart with
+these runs on the same circuits, at typical on nominal devices (their decks
+are not kept):
 
 | Run | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) |
 |---|---|---|---|
@@ -458,6 +459,7 @@ unless a sample is named (their decks are not kept):
 | whole channel, 2.2 ms run read over 1.2 to 2.2 ms | -116.6 | -82.7 | -91.7 |
 | averager driven from VREF, so that it does not load the output | -115.7 | -87.4 | -124.5 |
 | averager of ideal resistors and capacitors of the same values | -109.0 | -83.2 | -92.7 |
+| ideal averager and ideal demodulator switches (1 kOhm) | -107.5 | -83.7 | -92.6 |
 | preamplifier held in auto-zero, its inputs open | -87.6 | -83.7 | -92.7 |
 | preamplifier inputs on VREF, the averager's far end open | -87.7 | -83.9 | -91.5 |
 
@@ -474,21 +476,25 @@ demodulated area grows less than linearly with the step, and the shaper
 carries that settling to the demodulator. It belongs to the technique: in
 a chopper the amplifier settles from a full signal step twice a period.
 
-The model now takes its cubic term from such a block run (benches/model/chop.sp,
-eleven chopped levels demodulated at the delay of code 12), and gives -87.2
-dBc at typical against -87.4 dBc for the channel without the averager's
-load. The amplifier_half_feedback_tail fault still moves the model's THD,
+The model now takes its cubic term from such a block run
+(benches/model/chop.sp, eleven chopped levels demodulated at the delay of
+code 12, about 50 CPU seconds), and gives -87.2 dBc at typical against
+-87.4 dBc for the channel without the averager's load. The amp_half_feedback_tail fault still moves the model's THD,
 to -48.7 dBc at typical.
 
 The averager's load on the output adds the rest, about 4 to 5 dB of HD3 and
-an HD5 near -92 dBc, with HD3 at -115 to -122 deg from the phase of a
-static term. The averager is linear on its own (a 1 kHz tone of 0.2 V from
+an HD5 near -92 dBc. Taken from the period means of the two runs, the
+added HD3 lies 84 to 97 deg from the phase of a static term, so it has
+memory, unlike the static term. The averager is linear on its own (a 1 kHz tone of 0.2 V from
 ideal sources into it gave no harmonic above -176 dBc of its current), the
 ideal averager gives the same distortion, and so does the averager with its
 far end open, so neither the preamplifier's switched input nor the
-averager's resistors cause it. The 2.2 ms run reads the same HD3 as the
-1.2 ms run, so it is not a start-up transient in the window either (the
-HD2 near -104 dBc of the shorter run was one). How a linear load of some
+averager's resistors cause it, and ideal demodulator switches leave it as
+it is. The 2.2 ms run reads the same HD3 as the 1.2 ms run, so it is not a
+start-up transient in the window either (the HD2 near -104 dBc of the
+shorter run was one). How a linear load of some
 10 nA on each output raises the odd harmonics was not found. The model
-therefore stays 4 to 6 dB better than the transistors at typical; the
-attempts are recorded in doc/design_review.rst (finding 24).
+therefore stays 4.2 to 5.2 dB better than the transistors at typical and
+fast and 2.1 to 3.4 dB worse at slow (make thd on 39ebbf7 against the thd
+bench of the .ci/run of c0c22c8). The three attempts are recorded in
+doc/design_review.rst (finding 24).
