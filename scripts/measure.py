@@ -102,6 +102,14 @@ def period_mean(time, value, period, start, count):
 
 def exact_mean(time, value, start, end):
     """Trapezoidal mean over [start, end] on the simulator's own points."""
+    grid, samples = window_points(time, value, start, end)
+    area = np.sum(np.diff(grid) * (samples[1:] + samples[:-1])) / 2
+    return float(area / (grid[-1] - grid[0]))
+
+
+def window_points(time, value, start, end):
+    """The record's points inside [start, end] with both edges interpolated
+    onto it, so that a reading over them starts and ends on the window."""
     if not end > start:
         raise MeasureError("window %g..%g s is empty or reversed" % (start, end))
     slack = 1e-9 * (time[-1] - time[0])
@@ -117,9 +125,7 @@ def exact_mean(time, value, start, end):
     samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
     if not np.all(np.isfinite(samples)):
         raise MeasureError("window %g..%g s holds a value that is not finite" % (start, end))
-
-    area = np.sum(np.diff(grid) * (samples[1:] + samples[:-1])) / 2
-    return float(area / (end - start))
+    return grid, samples
 
 
 def period_means(time, value, period, start, end=None):

@@ -262,13 +262,13 @@ def chopped(runner, params, figures):
     lag = fits.first_edge(time, demodulator, level, 1, rising) - rising
     check(abs(lag - params["delay_%02d" % DELAY_CODE]) < 2e-9,
           "the demodulator lags by %.1f ns, the code by %.1f ns" % (lag * 1e9, params["delay_%02d" % DELAY_CODE] * 1e9))
-    levels, outputs = [], []
-    for index, signal in enumerate(CHOP_LEVELS):
+    # the last whole demodulated period of each level's hold
+    outputs = []
+    for index in range(len(CHOP_LEVELS)):
         end = CHOP_START + (index + 1) * CHOP_HOLD
         edge = rising + PERIOD * np.floor((end - PERIOD - lag - MARGIN - rising) / PERIOD)
         outputs.append(fits.demodulated_mean(time, table["v(sp,sn)"], edge + lag, PERIOD))
-        levels.append(signal)
-    fit = fits.fit_polynomial(np.array(levels), np.array(outputs), max(CHOP_LEVELS))
+    fit = fits.fit_polynomial(np.array(CHOP_LEVELS), np.array(outputs), max(CHOP_LEVELS))
     params["k3"] = fit["k3"]
     figures["k3_chopped"] = fit["k3"]
     figures["chop_gain"] = fit["gain"]

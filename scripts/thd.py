@@ -17,6 +17,8 @@ import sys
 
 import numpy as np
 
+import measure
+
 
 def read_record(path):
     """Columns of numbers, after one optional line of names (wr_vecnames)."""
@@ -66,18 +68,13 @@ def exact_amplitudes(time, value, freq, start, length, harmonics=9):
     cycles = length * freq
     if cycles < 1 - 1e-6 or abs(cycles - round(cycles)) > 1e-6:
         raise ValueError("the window holds %.6f tone periods, not a whole number" % cycles)
-    end = start + length
     if np.any(np.diff(time) <= 0):
         raise ValueError("time does not rise")
-    slack = 1e-9 * (time[-1] - time[0])
-    if start < time[0] - slack or end > time[-1] + slack:
-        raise ValueError("window %g..%g s lies outside the record (%g..%g s)" % (start, end, time[0], time[-1]))
-
-    # window edges interpolated onto the record
-    start, end = max(start, time[0]), min(end, time[-1])
-    inside = (time > start) & (time < end)
-    grid = np.concatenate(([start], time[inside], [end]))
-    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    try:
+        grid, samples = measure.window_points(time, value, start, start + length)
+    except measure.MeasureError as problem:
+        raise ValueError(str(problem)) from None
+    start = grid[0]
     width = np.diff(grid)
     slope = np.diff(samples) / width
 
