@@ -52,7 +52,7 @@ full-cal: netlists layouts $(LOGIC)
 # figures on transistors outside the sign-off. thd: a 1 kHz tone through the
 # whole channel at code 12, read over the last millisecond of 1.2 ms, on two
 # mismatch samples at typical (10 and 20 mV peak) and at slow and fast (20 mV),
-# about 14 CPU minutes a run. psrr: +-100 mV steps on VDD and VDDD at
+# about 17 to 19 CPU minutes a run. psrr: +-100 mV steps on VDD and VDDD at
 # typical, about 9 CPU minutes a sample. drift: the cal bench at -40, 27 and
 # 85 C on typical devices, reading the offset at codes 10 to 14 after the
 # search, about 5 CPU minutes a run.
