@@ -13,36 +13,7 @@ set output build/layout/chopper_in_magic.gds
 # ---------------------------------------------------------------------------
 # helpers
 # ---------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# square via of side 2*half at (x, y)
-proc via {layer x y {half 0.3}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# generator cell centred at (x, y), turned by angle degrees
-proc place {generator name x y angle args} {
-    box values 0 0 0 0
-    magic::gencell $generator $name {*}$args doports 0
-    select cell $name
-    if {$angle != 0} {rotate $angle}
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set grid 0.005
-    set left [expr {round(($x - ($x2 - $x1) / 2.0) / $grid) * $grid}]
-    set bottom [expr {round(($y - ($y2 - $y1) / 2.0) / $grid) * $grid}]
-    move to ${left}um ${bottom}um
-    select clear
-}
-
-proc label_net {name layer x1 y1 x2 y2 {port 0}} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    if {$port} {port make}
-}
+source layout/paint.tcl
 
 # M3 label in the last 1 um of a track at the left (-1) or right (1) edge
 proc edge_label {name side y {port 1}} {
