@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 PDK_ROOT     ?= /opt/pdk
 BLOCK_MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN        := amp chopper_in
+DRAWN        := amp chopper_in servo bias shaper chopper_out outlpf averager
 
 .PHONY: drawn
 .SECONDARY: $(foreach block,$(DRAWN),build/layout/$(block)_magic.gds)
@@ -17,9 +17,10 @@ build/layout/%_magic.gds: layout/%.tcl
 	@grep -q 'Generating output for cell $*' build/layout/$*_magic.log && test -s $@ \
 	  || { cat build/layout/$*_magic.log; rm -f $@; exit 1; }
 
-# Magic writes rppd and rhigh without EXTBlock
+# Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD; the
+# marks go in cell by cell, then the block is flattened
 build/layout/%.gds: build/layout/%_magic.gds layout/resistor_marks.py
-	python3 layout/resistor_marks.py $< $@
+	python3 layout/resistor_marks.py --flatten $< $@
 
 # LVS schematic: the estimated wire loads give way to the extracted ones
 build/layout/%.spice: build/%.spice

@@ -7,7 +7,9 @@ resistors. Every poly resistor body (PolyRes) gets EXTBlock over its whole
 poly, and every rhigh body gets nSD equal to the pSD around it. Magic writes
 rppd and rhigh with the same layers, so rhigh is told apart by the name of
 the cell that holds the body (Magic names its generated cells after the
-device)."""
+device). A layout script that keeps its rhigh bodies in their generator
+cells for that reason asks for --flatten, which flattens the one top cell
+once every cell is marked."""
 
 import argparse
 import re
@@ -95,16 +97,26 @@ def mark(layout, rhigh_cells):
     return counts
 
 
+def flatten(layout):
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise MarkError("%d top cells, so none is flattened" % len(tops))
+    tops[0].flatten(True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="GDS written by Magic")
     parser.add_argument("output", help="GDS with the marks added")
     parser.add_argument("--rhigh-cells", default=r"^rhigh",
                         help="regular expression for the names of cells that hold rhigh bodies")
+    parser.add_argument("--flatten", action="store_true", help="flatten the top cell after marking")
     arguments = parser.parse_args(argv)
     try:
         layout = read_layout(arguments.source)
         rppd, rhigh = mark(layout, arguments.rhigh_cells)
+        if arguments.flatten:
+            flatten(layout)
         layout.write(arguments.output)
     except MarkError as error:
         print("resistor_marks: %s" % error, file=sys.stderr)

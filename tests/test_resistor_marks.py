@@ -104,3 +104,32 @@ def test_garbled_file_fails(tmp_path):
 
     assert resistor_marks.main([str(source), str(tmp_path / "marked.gds")]) == 1
     assert not (tmp_path / "marked.gds").exists()
+
+
+def test_flatten_keeps_the_marks_in_one_cell(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for index, name in enumerate(["rppd_A1", "rhigh_B2"]):
+        cell = resistor(layout, name)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(index * 10000, 0)))
+    output = str(tmp_path / "marked.gds")
+
+    assert resistor_marks.main([write(tmp_path, layout), output, "--flatten"]) == 0
+
+    marked = db.Layout()
+    marked.read(output)
+    assert [cell.name for cell in marked.each_cell()] == ["top"]
+    assert region(marked, "top", resistor_marks.EXTBLOCK).count() == 2
+    nsd = region(marked, "top", resistor_marks.NSD)
+    assert nsd.bbox() == db.Box(9820, -610, 12180, 20610)
+
+
+def test_flatten_of_two_top_cells_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    resistor(layout, "rppd_A1")
+    resistor(layout, "rhigh_B2")
+
+    assert resistor_marks.main([write(tmp_path, layout), str(tmp_path / "marked.gds"), "--flatten"]) == 1
+    assert not (tmp_path / "marked.gds").exists()
