@@ -12,13 +12,13 @@
 * The full channel has no DC operating point that ngspice finds reliably (the
 * output offset storage of the preamplifier floats between auto-zero phases),
 * so benches start from a 2 us supply ramp with uic. The averager is the one
-* slow state, so its nodes, the output low-pass and the inner plates of their
-* capacitors start at VREF below. The averager's outputs do not keep it: the
-* preamplifier's input PMOS drains clamp them to its unpowered n-well in the
-* first 100 ns, and they recharge toward the output common mode with time
-* constants near 17 us (1.41 V at 30 us at typical). That is common mode only,
-* and the cal bench presets the averager again after start-up. The benches
-* must name this instance xfix and its outputs outp and outn.
+* slow state, so its nodes and the output low-pass start at VREF below. The
+* averager's outputs do not keep it: the preamplifier's input PMOS drains
+* clamp them to its unpowered n-well in the first 100 ns, and they recharge
+* toward the output common mode with time constants near 17 us (1.41 V at
+* 30 us at typical). That is common mode only, and the cal bench presets the
+* averager again after start-up. The benches must name this instance xfix and
+* its outputs outp and outn.
 
 .param clkhigh=2.5u
 .param bound_input=0.5n bound_ramp=2n bound_trip=0.3n bound_slow=0.5n bound_edge=0.3n bound_steep=0.1n
@@ -84,14 +84,21 @@ NSTP2 xdut.xdelay.h4 VDD  step_steep
 .model step_slow  step_guard low=0.2  high=0.8  bound={bound_slow}
 .model step_edge  step_guard low=0.1  high=0.97 bound={bound_edge}
 .model step_steep step_guard low=0.35 high=0.65 bound={bound_steep}
+
+* precharge of the averager and the output low-pass to VREF in the first
+* 10 ns, while the supplies are still below 20 mV. uic starts the inner plate
+* of every cap_cmim, behind the model's 55 mOhm, at 0 V whatever the .ic on
+* its labelled net, and the extracted netlists give those plates no name.
+BPC1  xdut.xavg.mp 0 i = (v(xdut.xavg.mp) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC2  xdut.vap     0 i = (v(xdut.vap) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC3  xdut.xavg.mn 0 i = (v(xdut.xavg.mn) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC4  xdut.van     0 i = (v(xdut.van) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC5  OUTP         0 i = (v(OUTP) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC6  OUTN         0 i = (v(OUTN) - {0.591*vdd})*max(0, 1 - time/10n)
 .ends fixture
 
-.ic v(xfix.xdut.xavg.mp)={0.591*vdd} v(xfix.xdut.xavg.xc1.1)={0.591*vdd}
-+ v(xfix.xdut.vap)={0.591*vdd} v(xfix.xdut.xavg.xc2.1)={0.591*vdd}
-+ v(xfix.xdut.xavg.mn)={0.591*vdd} v(xfix.xdut.xavg.xc3.1)={0.591*vdd}
-+ v(xfix.xdut.van)={0.591*vdd} v(xfix.xdut.xavg.xc4.1)={0.591*vdd}
-+ v(outp)={0.591*vdd} v(xfix.xdut.xlpf.xc1.1)={0.591*vdd}
-+ v(outn)={0.591*vdd} v(xfix.xdut.xlpf.xc2.1)={0.591*vdd}
+.ic v(xfix.xdut.xavg.mp)={0.591*vdd} v(xfix.xdut.vap)={0.591*vdd} v(xfix.xdut.xavg.mn)={0.591*vdd}
++ v(xfix.xdut.van)={0.591*vdd} v(outp)={0.591*vdd} v(outn)={0.591*vdd}
 
 * simulator options of every channel bench; no rshunt, whose 100 pS on every
 * node moved the calibrated offset by -2.47 uV (doc/failures.md, 16)

@@ -51,13 +51,17 @@ NSTP2 xdut.xana.xdelay.h4 VDD  step_steep
 .model step_slow  step_guard low=0.2  high=0.8  bound={bound_slow}
 .model step_edge  step_guard low=0.1  high=0.97 bound={bound_edge}
 .model step_steep step_guard low=0.35 high=0.65 bound={bound_steep}
+
+* precharge of the channel fixture, one level deeper
+BPC1  xdut.xana.xavg.mp 0 i = (v(xdut.xana.xavg.mp) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC2  xdut.xana.vap     0 i = (v(xdut.xana.vap) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC3  xdut.xana.xavg.mn 0 i = (v(xdut.xana.xavg.mn) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC4  xdut.xana.van     0 i = (v(xdut.xana.van) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC5  OUTP              0 i = (v(OUTP) - {0.591*vdd})*max(0, 1 - time/10n)
+BPC6  OUTN              0 i = (v(OUTN) - {0.591*vdd})*max(0, 1 - time/10n)
 .ends fixture_top
 
-.ic v(xfix.xdut.xana.xavg.mp)={0.591*vdd} v(xfix.xdut.xana.xavg.xc1.1)={0.591*vdd}
-+ v(xfix.xdut.xana.vap)={0.591*vdd} v(xfix.xdut.xana.xavg.xc2.1)={0.591*vdd}
-+ v(xfix.xdut.xana.xavg.mn)={0.591*vdd} v(xfix.xdut.xana.xavg.xc3.1)={0.591*vdd}
-+ v(xfix.xdut.xana.van)={0.591*vdd} v(xfix.xdut.xana.xavg.xc4.1)={0.591*vdd}
-+ v(outp)={0.591*vdd} v(xfix.xdut.xana.xlpf.xc1.1)={0.591*vdd}
-+ v(outn)={0.591*vdd} v(xfix.xdut.xana.xlpf.xc2.1)={0.591*vdd}
+.ic v(xfix.xdut.xana.xavg.mp)={0.591*vdd} v(xfix.xdut.xana.vap)={0.591*vdd} v(xfix.xdut.xana.xavg.mn)={0.591*vdd}
++ v(xfix.xdut.xana.van)={0.591*vdd} v(outp)={0.591*vdd} v(outn)={0.591*vdd}
 
 .options method=gear reltol=1e-4
