@@ -70,15 +70,37 @@ drift: netlists layouts
 
 # drawn blocks: Magic scripts, resistor markers, LVS netlists, pictures
 include layout/blocks.mk
-LAYOUTS := build/layout/amp.gds build/layout/chopper_in.gds
-layouts: drawn build/layout/amp_merged.spice build/layout/chopper_in_merged.spice
+LAYOUTS := $(foreach block,$(DRAWN),build/layout/$(block).gds)
+MERGED  := $(foreach block,$(DRAWN),build/layout/$(block)_merged.spice)
+
+# every net that a deck names must be a net of the netlist that the channel
+# simulates, so an unlabelled net fails the build here
+layouts: netlists drawn $(MERGED)
+	python3 scripts/check_names.py --cells $(NETLIST) --drawn $(MERGED) --sources $(wildcard spice/*.spice) \
+	  --decks $(wildcard benches/*.sp benches/model/*.sp)
 
 # channel netlists of the drawn blocks: Magic's capacitance-only extraction
 # with the fingers of each transistor merged, which as drawn cost seven to
-# thirteen times the devices
-build/layout/%_merged.spice: build/layout/%.gds build/layout/%.spice layout/extract.toml scripts/merge_fingers.py
+# thirteen times the devices, and each chain of rhigh segments merged, which
+# as drawn cost the averager a fifth of the channel's time
+build/layout/%_merged.spice: build/layout/%.gds build/layout/%.spice layout/extract.toml \
+  scripts/merge_fingers.py scripts/merge_series.py
 	signoff extract layout/extract.toml $*
-	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py build/extracted/$*.spice build/layout/$*_fingers.spice
+	python3 scripts/merge_series.py build/layout/$*_fingers.spice $@ $(SMALL_C)
+
+# blocks without transistors skip the finger merge
+PASSIVE := shaper outlpf averager
+$(foreach block,$(PASSIVE),build/layout/$(block)_merged.spice): build/layout/%_merged.spice: \
+  build/layout/%.gds build/layout/%.spice layout/extract.toml scripts/merge_series.py
+	signoff extract layout/extract.toml $*
+	python3 scripts/merge_series.py build/extracted/$*.spice $@ $(SMALL_C)
+
+# wiring capacitors under 0.1 fF, two thirds of them, cost the channel a fifth
+# of its time; the modulator keeps all of its own, because its clock tracks
+# couple into MIN and MIP alike to within 0.02 fF
+SMALL_C := --drop-below 0.1f
+build/layout/chopper_in_merged.spice: SMALL_C :=
 
 # LU.b and wide-metal spacing on the drawn blocks, measured by the project
 rules: layouts

@@ -498,3 +498,62 @@ therefore stays 4.2 to 5.2 dB better than the transistors at typical and
 fast and 2.1 to 3.4 dB worse at slow (make thd on 39ebbf7 against the thd
 bench of the .ci/run of c0c22c8). The three attempts are recorded in
 doc/design_review.rst (finding 24).
+
+## 31. Averager: lower pole under the calibration's 3.2 kHz
+
+The calibration waits 64 periods (320 us) a bit, which the design takes as
+6.6 averager time constants at a slow-corner pole of 3.2 kHz. Each section
+of the drawn averager alone sits near that figure, but the two sections
+load each other, so the ladder's lower pole is 2.83, 1.78 and 4.75 kHz at
+typical, slow and fast (averager bench on the extracted block,
+signoff/averager.toml), and the wait is 3.6 time constants at slow. The
+search rows still find the null within the comparator's budget. Three
+sizings were tried on the schematic with the same bench:
+
+1. As drawn (R1 5.7 MOhm, C1 3 pF, R2 4.4 MOhm, C2 4 pF): 2.84 and 1.79 kHz
+   at typical and slow.
+2. C1 39.1 um and C2 36.5 um square, R2 with 68 bends: 4.13 and 2.62 kHz.
+3. C1 30 um and C2 31.6 um square, R2 63.5 um with 70 bends: 5.43, 3.46
+   and 8.99 kHz, which meets the row. Its ripple at 200 kHz reaches the
+   comparator 2.6 times larger (AC response of the ladder at typical), so
+   the worst sample of the cal runs (13.6 mV of ripple at fast) would put
+   about 150 uV on the comparator's input beside its own offset of up to
+   83 uV, over the 200 uV budget, and kT/C on C2 rises to 52 uV.
+
+Within the other limits of the block, no two-section ladder meets the
+row. With the output capacitor at 4 pF or more (kT/C of 32 uV), R1 at 0.64
+of its value or more (2% load on the output low-pass at fast) and the
+ripple attenuation at 200 kHz no worse than 1.84 times the present one
+(ripple and comparator offset within 200 uV), the best lower pole is 1.45
+times the present one, about 2.6 kHz at slow. The row stays unmet in
+signoff/pending; a longer wait would break the 4 ms of cal_time.
+
+## 32. Channel: the extracted averager cost a sixth of the channel's time
+
+Magic writes each of the averager's 106 rhigh segments as its own device,
+and the kit's rhigh is an r3_cmc device with a thermal node, so the
+extracted averager added 778 equations to the channel's 2537. With the
+six new blocks extracted as they are, the channel bench at typical took
+188 s against 154 s with the averager as its schematic, and 144 s with
+only the amplifier and the modulator drawn (one thread each, three runs
+side by side). scripts/merge_series.py now joins each chain of unbent
+rhigh segments into one device of the summed length, moves the
+capacitance of every joint to the chain's ends by its place along the
+chain, and drops shorted dummies. The merged device lacks the contact ends
+of the joints, 0.08% of the averager's resistance at typical (an operating
+point of 30 segments against one device of their length).
+
+The drawn blocks still cost the channel about a fifth of its time, because
+ngspice loads every capacitor in every iteration however small it is.
+merge_series.py therefore also drops wiring capacitors under 0.1 fF: 610
+of the 1271 left in the seven blocks, holding 19 fF of the 5.4 pF that
+Magic finds. A 30 us channel run took 43 to 48 s with them and 38 to 44 s
+without them, as much as with only the amplifier and the modulator drawn
+(37.6 to 43.2 s; three runs of each, four side by side). The modulator
+keeps all of its capacitors, whose clock couplings into MIN and MIP are
+matched to 0.02 fF. The channel tone at typical read 25.9319 dB with and
+without the small capacitors, and 25.9313 dB before the series merge. The
+cal bench at typical on nominal devices found code 12 in both, with the
+CAL null at 12.52208 and 12.52225, the offset at code 12 at 0.0046 and
+0.0043 uV and the gain at 25.99025 and 25.99024 dB (with and without), in
+414 and 372 CPU seconds.
