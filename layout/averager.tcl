@@ -79,12 +79,18 @@ set plan {
 }
 
 # Channels between rows 1 and 2 and between rows 3 and 4, with one M4 bus
-# for each net that the two rows hold
+# for each net that the two rows hold. A bus lies beside a bus of its own
+# half or beside its twin, never beside the other half's other net: MP
+# beside OUTN would feed the middle node forward to the inverted output, a
+# right-half-plane zero near 2.6 MHz.
 array set bus_a {OUTP -174.5 MP -176.5 MN -178.5 OUTN -180.5}
-array set bus_b {OUTP -241.0 OUTN -243.0 MP -245.0 MN -245.0}
+array set bus_b {MP -241.0 OUTP -243.0 OUTN -245.0 MN -247.0}
 
-# M3 risers outside the array, P nets and N nets mirrored
-array set side {MP -62.0 OUTN -63.5 MN 62.0 OUTP 63.5}
+# M3 risers outside the array, P nets and N nets mirrored. MP and OUTN
+# run side by side for some 100 um, as do MN and OUTP, so a VSS shield
+# runs between them at x = -63.25 and 63.25.
+array set side {MP -62.0 OUTN -64.5 MN 62.0 OUTP 64.5}
+set shield_x 63.25
 set edge 65.0
 
 # ---------------------------------------------------------------------------
@@ -300,6 +306,28 @@ foreach {net top} {MP -4.0 MN -4.0 OUTP -141.0 OUTN -141.0} {
 # p+ ring around both resistor rows, the rhigh bodies' VSS
 set ring_bottom -142.5
 tap_ring -$ring_x $ring_bottom $ring_x 134.8
+
+# ---------------------------------------------------------------------------
+# shields
+# ---------------------------------------------------------------------------
+# M3 between the risers of the two halves, tied to the ring at y = -70
+# through M2. M4 between each input line at y = -1.9 and the other half's
+# middle line at y = -4, tied to the ring at y = -2.95.
+set riser_bottom [expr {min($bus_b(MN), $bus_b(OUTN)) - 0.5}]
+set ring_m1 [expr {$ring_x - 0.35}]
+foreach sign {-1 1} {
+    set x [expr {$sign * $shield_x}]
+    rect m3 [expr {$x - 0.25}] $riser_bottom [expr {$x + 0.25}] -3.7
+    cut via2 $x -70.0
+    rect m2 [expr {min($x, $sign * $ring_m1) - 0.25}] -70.25 [expr {max($x, $sign * $ring_m1) + 0.25}] -69.75
+    cut via1 [expr {$sign * $ring_m1}] -70.0
+
+    set xm [expr {$sign * $ring_m1}]
+    rect m4 [expr {min($sign * 62.5, $sign * 40.0)}] -3.2 [expr {max($sign * 62.5, $sign * 40.0)}] -2.7
+    cut via1 $xm -2.95
+    cut via2 $xm -2.95
+    cut via3 $xm -2.95
+}
 
 # Bottom plates join through Metal5 in the column gaps, which reaches the
 # ring through a staggered stack at x = 0.

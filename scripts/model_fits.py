@@ -322,11 +322,18 @@ def fit_cascade_step(time, value, start, rise, stop, tau_fixed):
 # ---------------------------------------------------------------------------
 # frequency response
 # ---------------------------------------------------------------------------
-def fit_two_poles(frequency, response):
-    """response = gain / ((1 + s tau1) (1 + s tau2)), weighted by 1/|response|;
-    returns gain, tau1 (the slower) and tau2."""
-    omega = 2 * math.pi * np.asarray(frequency)
+def fit_two_poles(frequency, response, highest=None):
+    """response = gain / ((1 + s tau1) (1 + s tau2)), weighted by 1/|response|,
+    over the frequencies up to highest (all of them if None); returns gain,
+    tau1 (the slower) and tau2."""
+    frequency = np.asarray(frequency)
     response = np.asarray(response)
+    if highest is not None:
+        band = frequency <= highest * (1 + 1e-9)
+        if np.count_nonzero(band) < 10:
+            raise FitError("%d points up to %g Hz, fewer than 10" % (np.count_nonzero(band), highest))
+        frequency, response = frequency[band], response[band]
+    omega = 2 * math.pi * frequency
     if np.any(np.abs(response) == 0):
         raise FitError("the response has zeros")
     weight = 1 / np.abs(response)

@@ -192,8 +192,11 @@ def passive(runner, params, figures, full):
     if not full:
         return
 
+    # The model steps the averager once per half period, so it holds its
+    # response up to the chopping frequency and no higher. Above that the
+    # drawn averager's few fF between its halves add zeros near 6 MHz.
     table = runner.table("passive_ac.txt", ["v(outp,outn)", "v(vap,van)"])
-    averager = fits.fit_two_poles(table["scale"], table["v(vap,van)"] / table["v(outp,outn)"])
+    averager = fits.fit_two_poles(table["scale"], table["v(vap,van)"] / table["v(outp,outn)"], highest=1 / PERIOD)
     check(averager["misfit"] < 0.01, "the averager's two-pole fit misses by %.2f%%" % (100 * averager["misfit"]))
     params["tau_avg1"] = averager["tau1"]
     params["tau_avg2"] = averager["tau2"]

@@ -185,6 +185,29 @@ def test_two_poles_in_either_order(first, second):
     assert result["gain"] == pytest.approx(0.98, rel=1e-6)
 
 
+def averager_with_zero(frequency, zero):
+    s = 2j * math.pi * frequency
+    return (1 - s / (2 * math.pi * zero)) / ((1 + s * 56e-6) * (1 + s * 6.6e-6))
+
+
+def test_two_poles_below_a_zero():
+    # a right-half-plane zero at 6 MHz spoils the whole decade sweep, but not
+    # the band up to 200 kHz
+    frequency = np.logspace(1, 7, 121)
+    response = averager_with_zero(frequency, 6e6)
+    assert fits.fit_two_poles(frequency, response)["misfit"] > 0.05
+    result = fits.fit_two_poles(frequency, response, highest=200e3)
+    assert result["misfit"] < 0.01
+    assert result["tau1"] == pytest.approx(56e-6, rel=0.01)
+    assert result["tau2"] == pytest.approx(6.6e-6, rel=0.05)
+
+
+def test_two_poles_band_too_narrow():
+    frequency = np.logspace(1, 7, 121)
+    with pytest.raises(fits.FitError):
+        fits.fit_two_poles(frequency, averager_with_zero(frequency, 6e6), highest=20)
+
+
 # ---------------------------------------------------------------------------
 # crossings and delays
 # ---------------------------------------------------------------------------

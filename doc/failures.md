@@ -557,3 +557,32 @@ cal bench at typical on nominal devices found code 12 in both, with the
 CAL null at 12.52208 and 12.52225, the offset at code 12 at 0.0046 and
 0.0043 uV and the gain at 25.99025 and 25.99024 dB (with and without), in
 414 and 372 CPU seconds.
+
+## 33. Model: the two-pole fit missed the drawn averager by 25%
+
+With the averager drawn, the .ci/run of 20d9438 failed cal_time and
+model_agreement: scripts/model_params.py fits the averager's response from
+10 Hz to 10 MHz with two real poles and stops above a misfit of 1%, and the
+extracted block missed by 25%. Above about 40 kHz its phase fell behind the
+fit's, by 4 degrees at 200 kHz, as from a right-half-plane zero near
+2.6 MHz. The extraction had 14.6 fF from MP to OUTN and 12.6 fF from MN to
+OUTP, which feed each half's middle node forward to the other half's
+output, and so inverted. Most of it came from two places: the M3 risers of
+MP and OUTN (and of MN and OUTP) ran side by side for about 100 um, 0.9 um
+apart, and in the channel between the third and fourth capacitor rows the
+OUTN bus lay beside the MP bus, whose twin pair had no such neighbour, so
+the halves differed by 2 fF. Moving the four couplings to VSS in a copy of
+the netlist brought the misfit up to 200 kHz from 1.06% to 0.12%.
+
+The layout now has a VSS M3 shield between the risers of the two halves
+and an M4 one between each input line and the other half's middle line,
+and the channel's buses lie beside a bus of their own half or their twin
+only. MP to OUTN fell to 8.3 fF and MN to OUTP to 8.1 fF, and the P to N
+difference of the poles from 0.20% to 0.011% at typical. The rest comes
+from the interleaved resistor segments, whose halves run in opposite
+directions so that the block mirrors, and stays. The model steps the
+averager once per half period, so it holds nothing above the chopping
+frequency, and the fit now takes the band up to 200 kHz only, where it
+misses the drawn averager by 0.5% (two poles at 2.78 and 23.3 kHz at
+typical, against 2.86 and 21.3 kHz from the whole sweep before the
+change).
