@@ -10,6 +10,14 @@
 * edge between two points, it read some blocks off even between stops, and
 * it keeps seven digits, 1 uV on an output near 2 V.
 *
+* After a resume, ngspice drops a breakpoint that lies within 5e-5 of the
+* largest step (5 ps) after an accepted time point, and a `stop when time
+* =` at it then never fires: one run went on to 2 ms. Every stop therefore
+* has a second one, `stop when time >` the edge less 6 ps, which fires on
+* that point, and `delete all` clears both once the run has stopped. A
+* window edge may so lie up to 6 ps early, which moves a mean over 5 us by
+* under 2.4e-6 of the ripple; the check below allows that and no more.
+*
 * The averager is far slower than the rest, so the bench presets its nodes
 * through bench conductances (spice/preset.spice). Right after the supply
 * ramp they are set to the output common mode, which otherwise takes some
@@ -80,7 +88,9 @@ alter vpp dc = $&start_offset
 alter vpn dc = $&start_offset
 alter vpc dc = 1
 stop when time = 2.5u
+stop when time > 2.499994u
 resume
+delete all
 alter vpc dc = 0
 
 * search, most significant bit first. The first trial runs from warmup on,
@@ -108,18 +118,24 @@ while bit > 0.5
   let tfrom = tnow + 5u
   let tnow = tnow + 10u
   stop when time = $&tfrom
+  let late = tfrom - 6p
+  stop when time > $&late
   resume
+  delete all
   let first = length(time) - 1
   stop when time = $&tnow
+  let late = tnow - 6p
+  stop when time > $&late
   resume
+  delete all
   let last = length(time) - 1
   let outd = v(outp) - v(outn)
   let outc = (v(outp) + v(outn))/2
   let span = time[first+1,last] - time[first,last-1]
   let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
   let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-    echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+    echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
     quit 1
   end
   let mp = meanc + meand/2
@@ -135,7 +151,10 @@ while bit > 0.5
   alter vpc dc = 1
   let tstop = tnow + 0.3u
   stop when time = $&tstop
+  let late = tstop - 6p
+  stop when time > $&late
   resume
+  delete all
   alter vpc dc = 0
   let high = 0
   let low = 0
@@ -147,7 +166,10 @@ while bit > 0.5
   while k < decisions - 0.5
     let tnow = tnow + 5u
     stop when time = $&tnow
+    let late = tnow - 6p
+    stop when time > $&late
     resume
+    delete all
     let tread = tnow - 0.5u
     meas tran decision find v(dec) at=$&tread
     echo "decision at $&tread: $&decision"
@@ -192,18 +214,24 @@ while pair < 1.5
   let tfrom = tnow + 5u
   let tnow = tnow + 10u
   stop when time = $&tfrom
+  let late = tfrom - 6p
+  stop when time > $&late
   resume
+  delete all
   let first = length(time) - 1
   stop when time = $&tnow
+  let late = tnow - 6p
+  stop when time > $&late
   resume
+  delete all
   let last = length(time) - 1
   let outd = v(outp) - v(outn)
   let outc = (v(outp) + v(outn))/2
   let span = time[first+1,last] - time[first,last-1]
   let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
   let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-    echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+    echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
     quit 1
   end
   let mp = meanc + meand/2
@@ -290,23 +318,32 @@ while step < 3.5
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
+    let late = tstop - 6p
+    stop when time > $&late
     resume
+    delete all
     alter vpc dc = 0
     let tfrom = tnow + 5u
     let tnow = tnow + 10u
     stop when time = $&tfrom
+    let late = tfrom - 6p
+    stop when time > $&late
     resume
+    delete all
     let first = length(time) - 1
     stop when time = $&tnow
+    let late = tnow - 6p
+    stop when time > $&late
     resume
+    delete all
     let last = length(time) - 1
     let outd = v(outp) - v(outn)
     let outc = (v(outp) + v(outn))/2
     let span = time[first+1,last] - time[first,last-1]
     let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
     let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-    if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-      echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+    if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+      echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
       quit 1
     end
     let mp = meanc + meand/2
@@ -339,18 +376,24 @@ while step < 3.5
       let tfrom = tnow + 5u
       let tnow = tnow + 10u
       stop when time = $&tfrom
+      let late = tfrom - 6p
+      stop when time > $&late
       resume
+      delete all
       let first = length(time) - 1
       stop when time = $&tnow
+      let late = tnow - 6p
+      stop when time > $&late
       resume
+      delete all
       let last = length(time) - 1
       let outd = v(outp) - v(outn)
       let outc = (v(outp) + v(outn))/2
       let span = time[first+1,last] - time[first,last-1]
       let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
       let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-      if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-        echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+      if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+        echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
         quit 1
       end
       let drift_uv = (meand - out$&step)/20*1e6
@@ -388,23 +431,32 @@ while step < 3.5
         alter vpc dc = 1
         let tstop = tnow + 0.3u
         stop when time = $&tstop
+        let late = tstop - 6p
+        stop when time > $&late
         resume
+        delete all
         alter vpc dc = 0
         let tfrom = tnow + 5u
         let tnow = tnow + 10u
         stop when time = $&tfrom
+        let late = tfrom - 6p
+        stop when time > $&late
         resume
+        delete all
         let first = length(time) - 1
         stop when time = $&tnow
+        let late = tnow - 6p
+        stop when time > $&late
         resume
+        delete all
         let last = length(time) - 1
         let outd = v(outp) - v(outn)
         let outc = (v(outp) + v(outn))/2
         let span = time[first+1,last] - time[first,last-1]
         let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
         let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-        if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-          echo "cal: a window edge at $&tfrom or $&tnow is not a time point"
+        if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+          echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
           quit 1
         end
         let mp = meanc + meand/2

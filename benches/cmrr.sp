@@ -4,6 +4,10 @@
 * for a 1 kHz tone, which would need a whole millisecond of simulation. At
 * 1 kHz the channel and its servo are within a few percent of their DC
 * response. The servo answers the common-mode steps as it would on the chip.
+*
+* Each stop carries a second one 6 ps before it, as in benches/cal.sp,
+* because ngspice may drop a breakpoint within 5 ps after a time point
+* when it resumes.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
@@ -30,7 +34,9 @@ alter vpp dc = $&start_cm
 alter vpn dc = $&start_cm
 alter vpc dc = 1
 stop when time = 2.5u
+stop when time > 2.499994u
 resume
+delete all
 alter vpc dc = 0
 
 * last period of each 12 us level, integrated over the points between two
@@ -41,16 +47,22 @@ while level < 3.5
   let tfrom = 22u + 12u*level
   let tnow = tfrom + 5u
   stop when time = $&tfrom
+  let late = tfrom - 6p
+  stop when time > $&late
   resume
+  delete all
   let first = length(time) - 1
   stop when time = $&tnow
+  let late = tnow - 6p
+  stop when time > $&late
   resume
+  delete all
   let last = length(time) - 1
   let out = v(outp) - v(outn)
   let span = time[first+1,last] - time[first,last-1]
   let level$&level = mean((out[first+1,last] + out[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-    echo "cmrr: a window edge at $&tfrom or $&tnow is not a time point"
+  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+    echo "cmrr: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
     quit 1
   end
   let level = level + 1

@@ -17,6 +17,10 @@
 *@include spice/catchop_analog.spice
 *@include spice/bridge.spice
 *@include spice/fixture.spice
+*
+* Each stop carries a second one 6 ps before it, as in benches/cal.sp,
+* because ngspice may drop a breakpoint within 5 ps after a time point
+* when it resumes.
 
 VDD   vdd 0 pwl(0 0 2u {vdd})
 VDDD  vddd 0 pwl(0 0 2u {vddd})
@@ -46,25 +50,33 @@ alter vpp dc = $&start_offset
 alter vpn dc = $&start_offset
 alter vpc dc = 1
 stop when time = 2.5u
+stop when time > 2.499994u
 resume
+delete all
 alter vpc dc = 0
 
 * warm-up, read over its last period
 let tnow = warmup + phase
 let tfrom = tnow - 5u
 stop when time = $&tfrom
+let late = tfrom - 6p
+stop when time > $&late
 resume
+delete all
 let first = length(time) - 1
 stop when time = $&tnow
+let late = tnow - 6p
+stop when time > $&late
 resume
+delete all
 let last = length(time) - 1
 let outd = v(outp) - v(outn)
 let outc = (v(outp) + v(outn))/2
 let span = time[first+1,last] - time[first,last-1]
 let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
 let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-  echo "agree: a window edge at $&tfrom or $&tnow is not a time point"
+if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+  echo "agree: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
   quit 1
 end
 let mp = meanc + meand/2
@@ -90,23 +102,32 @@ while code < 16.5
   alter vpc dc = 1
   let tstop = tnow + 0.3u
   stop when time = $&tstop
+  let late = tstop - 6p
+  stop when time > $&late
   resume
+  delete all
   alter vpc dc = 0
   let tfrom = tnow + 10u
   let tnow = tnow + 15u
   stop when time = $&tfrom
+  let late = tfrom - 6p
+  stop when time > $&late
   resume
+  delete all
   let first = length(time) - 1
   stop when time = $&tnow
+  let late = tnow - 6p
+  stop when time > $&late
   resume
+  delete all
   let last = length(time) - 1
   let outd = v(outp) - v(outn)
   let outc = (v(outp) + v(outn))/2
   let span = time[first+1,last] - time[first,last-1]
   let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
   let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-    echo "agree: a window edge at $&tfrom or $&tnow is not a time point"
+  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+    echo "agree: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
     quit 1
   end
   let mp = meanc + meand/2
@@ -141,23 +162,32 @@ while level > -1.5
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
+    let late = tstop - 6p
+    stop when time > $&late
     resume
+    delete all
     alter vpc dc = 0
     let tfrom = tnow + 5u
     let tnow = tnow + 10u
     stop when time = $&tfrom
+    let late = tfrom - 6p
+    stop when time > $&late
     resume
+    delete all
     let first = length(time) - 1
     stop when time = $&tnow
+    let late = tnow - 6p
+    stop when time > $&late
     resume
+    delete all
     let last = length(time) - 1
     let outd = v(outp) - v(outn)
     let outc = (v(outp) + v(outn))/2
     let span = time[first+1,last] - time[first,last-1]
     let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
     let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-    if abs(time[first] - tfrom) + abs(time[last] - tnow) > 1p
-      echo "agree: a window edge at $&tfrom or $&tnow is not a time point"
+    if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
+      echo "agree: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
       quit 1
     end
     let mp = meanc + meand/2

@@ -586,3 +586,28 @@ frequency, and the fit now takes the band up to 200 kHz only, where it
 misses the drawn averager by 0.5% (two poles at 2.78 and 23.3 kHz at
 typical, against 2.86 and 21.3 kHz from the whole sweep before the
 change).
+
+## 34. Bench: a stop at a window edge never fired after a resume
+
+In the .ci/run of 3c52eb4 the cal run at typical with the 8 kOhm bridge
+and mismatch sample 1 took 25 minutes and then quit on its window check:
+its stop at 131.99 us never fired, and it ran on to the end of its
+transient at 2 ms. The run had stepped at its largest step of 100 ns from
+a point 3.96 ps short of the 100 ns grid through the edge, and reached
+131.98999604 us. On a resume ngspice drops every breakpoint that lies
+within 5e-5 of the largest step (5 ps) after the present time point, so
+the edge's breakpoint went, the step was not cut to it, and `stop when
+time = 131.99u` found no point equal to its time. A test deck of one RC
+showed the same after a resume at 4 ps and not at 6 ps, and on a first
+run not at all; `.options minbreak` and an `option` in the control block
+did not change it. With some 1,300 window edges in a .ci/run, each with
+a chance of about 5 ps in 100 ns, about one run in fifteen meets it; the
+averager's new layout moved this run's steps onto it.
+
+Each stop in the benches that read windows (cal, cmrr, psrr, step_tail,
+null_sweep, agree) now has a second stop, `stop when time >` the edge less
+6 ps, which fires on the point that dropped the breakpoint, and `delete
+all` after the resume clears both. The window check allows each edge to
+lie up to 6 ps from its time, which changes a mean over 5 us by at most
+2.4e-6 of the ripple, under 2 nV at the input. The copy of the failed
+run with the second stops finished in the normal time.
