@@ -13,10 +13,11 @@
 * After a resume, ngspice drops a breakpoint that lies within 5e-5 of the
 * largest step (5 ps) after an accepted time point, and a `stop when time
 * =` at it then never fires: one run went on to 2 ms. Every stop therefore
-* has a second one, `stop when time >` the edge less 6 ps, which fires on
-* that point, and `delete all` clears both once the run has stopped. A
-* window edge may so lie up to 6 ps early, which moves a mean over 5 us by
-* under 2.4e-6 of the ripple; the check below allows that and no more.
+* has a second one, `stop when time >` the same time, which fires on the
+* first point past it, and `delete all` clears both once the run has
+* stopped. A window edge that was passed so is taken at the point before,
+* which lies within 5 ps of it; the check below allows that and no more.
+* Over 5 us the two edges move a mean by at most 2e-6 of the ripple.
 *
 * The averager is far slower than the rest, so the bench presets its nodes
 * through bench conductances (spice/preset.spice). Right after the supply
@@ -88,7 +89,7 @@ alter vpp dc = $&start_offset
 alter vpn dc = $&start_offset
 alter vpc dc = 1
 stop when time = 2.5u
-stop when time > 2.499994u
+stop when time > 2.5u
 resume
 delete all
 alter vpc dc = 0
@@ -118,24 +119,28 @@ while bit > 0.5
   let tfrom = tnow + 5u
   let tnow = tnow + 10u
   stop when time = $&tfrom
-  let late = tfrom - 6p
-  stop when time > $&late
+  stop when time > $&tfrom
   resume
   delete all
   let first = length(time) - 1
+  if time[first] > tfrom + 1p
+    let first = first - 1
+  end
   stop when time = $&tnow
-  let late = tnow - 6p
-  stop when time > $&late
+  stop when time > $&tnow
   resume
   delete all
   let last = length(time) - 1
+  if time[last] > tnow + 1p
+    let last = last - 1
+  end
   let outd = v(outp) - v(outn)
   let outc = (v(outp) + v(outn))/2
   let span = time[first+1,last] - time[first,last-1]
   let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
   let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-    echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+  if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+    echo "cal: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
     quit 1
   end
   let mp = meanc + meand/2
@@ -151,8 +156,7 @@ while bit > 0.5
   alter vpc dc = 1
   let tstop = tnow + 0.3u
   stop when time = $&tstop
-  let late = tstop - 6p
-  stop when time > $&late
+  stop when time > $&tstop
   resume
   delete all
   alter vpc dc = 0
@@ -166,8 +170,7 @@ while bit > 0.5
   while k < decisions - 0.5
     let tnow = tnow + 5u
     stop when time = $&tnow
-    let late = tnow - 6p
-    stop when time > $&late
+    stop when time > $&tnow
     resume
     delete all
     let tread = tnow - 0.5u
@@ -214,24 +217,28 @@ while pair < 1.5
   let tfrom = tnow + 5u
   let tnow = tnow + 10u
   stop when time = $&tfrom
-  let late = tfrom - 6p
-  stop when time > $&late
+  stop when time > $&tfrom
   resume
   delete all
   let first = length(time) - 1
+  if time[first] > tfrom + 1p
+    let first = first - 1
+  end
   stop when time = $&tnow
-  let late = tnow - 6p
-  stop when time > $&late
+  stop when time > $&tnow
   resume
   delete all
   let last = length(time) - 1
+  if time[last] > tnow + 1p
+    let last = last - 1
+  end
   let outd = v(outp) - v(outn)
   let outc = (v(outp) + v(outn))/2
   let span = time[first+1,last] - time[first,last-1]
   let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
   let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-    echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+  if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+    echo "cal: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
     quit 1
   end
   let mp = meanc + meand/2
@@ -318,32 +325,35 @@ while step < 3.5
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
-    let late = tstop - 6p
-    stop when time > $&late
+    stop when time > $&tstop
     resume
     delete all
     alter vpc dc = 0
     let tfrom = tnow + 5u
     let tnow = tnow + 10u
     stop when time = $&tfrom
-    let late = tfrom - 6p
-    stop when time > $&late
+    stop when time > $&tfrom
     resume
     delete all
     let first = length(time) - 1
+    if time[first] > tfrom + 1p
+      let first = first - 1
+    end
     stop when time = $&tnow
-    let late = tnow - 6p
-    stop when time > $&late
+    stop when time > $&tnow
     resume
     delete all
     let last = length(time) - 1
+    if time[last] > tnow + 1p
+      let last = last - 1
+    end
     let outd = v(outp) - v(outn)
     let outc = (v(outp) + v(outn))/2
     let span = time[first+1,last] - time[first,last-1]
     let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
     let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-    if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-      echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+    if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+      echo "cal: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
       quit 1
     end
     let mp = meanc + meand/2
@@ -376,24 +386,28 @@ while step < 3.5
       let tfrom = tnow + 5u
       let tnow = tnow + 10u
       stop when time = $&tfrom
-      let late = tfrom - 6p
-      stop when time > $&late
+      stop when time > $&tfrom
       resume
       delete all
       let first = length(time) - 1
+      if time[first] > tfrom + 1p
+        let first = first - 1
+      end
       stop when time = $&tnow
-      let late = tnow - 6p
-      stop when time > $&late
+      stop when time > $&tnow
       resume
       delete all
       let last = length(time) - 1
+      if time[last] > tnow + 1p
+        let last = last - 1
+      end
       let outd = v(outp) - v(outn)
       let outc = (v(outp) + v(outn))/2
       let span = time[first+1,last] - time[first,last-1]
       let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
       let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-      if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-        echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+      if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+        echo "cal: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
         quit 1
       end
       let drift_uv = (meand - out$&step)/20*1e6
@@ -431,32 +445,35 @@ while step < 3.5
         alter vpc dc = 1
         let tstop = tnow + 0.3u
         stop when time = $&tstop
-        let late = tstop - 6p
-        stop when time > $&late
+        stop when time > $&tstop
         resume
         delete all
         alter vpc dc = 0
         let tfrom = tnow + 5u
         let tnow = tnow + 10u
         stop when time = $&tfrom
-        let late = tfrom - 6p
-        stop when time > $&late
+        stop when time > $&tfrom
         resume
         delete all
         let first = length(time) - 1
+        if time[first] > tfrom + 1p
+          let first = first - 1
+        end
         stop when time = $&tnow
-        let late = tnow - 6p
-        stop when time > $&late
+        stop when time > $&tnow
         resume
         delete all
         let last = length(time) - 1
+        if time[last] > tnow + 1p
+          let last = last - 1
+        end
         let outd = v(outp) - v(outn)
         let outc = (v(outp) + v(outn))/2
         let span = time[first+1,last] - time[first,last-1]
         let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
         let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-        if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-          echo "cal: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+        if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+          echo "cal: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
           quit 1
         end
         let mp = meanc + meand/2

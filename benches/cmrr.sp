@@ -5,9 +5,9 @@
 * 1 kHz the channel and its servo are within a few percent of their DC
 * response. The servo answers the common-mode steps as it would on the chip.
 *
-* Each stop carries a second one 6 ps before it, as in benches/cal.sp,
-* because ngspice may drop a breakpoint within 5 ps after a time point
-* when it resumes.
+* Each stop has a second one, `stop when time >` the same time, as in
+* benches/cal.sp, because after a resume ngspice may drop a breakpoint
+* that lies within 5 ps after a time point.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
@@ -34,7 +34,7 @@ alter vpp dc = $&start_cm
 alter vpn dc = $&start_cm
 alter vpc dc = 1
 stop when time = 2.5u
-stop when time > 2.499994u
+stop when time > 2.5u
 resume
 delete all
 alter vpc dc = 0
@@ -47,22 +47,26 @@ while level < 3.5
   let tfrom = 22u + 12u*level
   let tnow = tfrom + 5u
   stop when time = $&tfrom
-  let late = tfrom - 6p
-  stop when time > $&late
+  stop when time > $&tfrom
   resume
   delete all
   let first = length(time) - 1
+  if time[first] > tfrom + 1p
+    let first = first - 1
+  end
   stop when time = $&tnow
-  let late = tnow - 6p
-  stop when time > $&late
+  stop when time > $&tnow
   resume
   delete all
   let last = length(time) - 1
+  if time[last] > tnow + 1p
+    let last = last - 1
+  end
   let out = v(outp) - v(outn)
   let span = time[first+1,last] - time[first,last-1]
   let level$&level = mean((out[first+1,last] + out[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-  if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-    echo "cmrr: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+  if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+    echo "cmrr: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
     quit 1
   end
   let level = level + 1

@@ -7,9 +7,9 @@
 * CLK, CAL and the code inputs keep the fixture's levels for the nominal
 * VDDD while the VDDD pin steps, as from a driver outside the channel.
 *
-* Each stop carries a second one 6 ps before it, as in benches/cal.sp,
-* because ngspice may drop a breakpoint within 5 ps after a time point
-* when it resumes.
+* Each stop has a second one, `stop when time >` the same time, as in
+* benches/cal.sp, because after a resume ngspice may drop a breakpoint
+* that lies within 5 ps after a time point.
 .include $ROOT/spice/catchop_analog.spice
 .include $ROOT/spice/bridge.spice
 .include $ROOT/spice/fixture.spice
@@ -64,7 +64,7 @@ alter vpp dc = $&start_offset
 alter vpn dc = $&start_offset
 alter vpc dc = 1
 stop when time = 2.5u
-stop when time > 2.499994u
+stop when time > 2.5u
 resume
 delete all
 alter vpc dc = 0
@@ -103,32 +103,35 @@ while step < steps - 0.5
     alter vpc dc = 1
     let tstop = tnow + 0.3u
     stop when time = $&tstop
-    let late = tstop - 6p
-    stop when time > $&late
+    stop when time > $&tstop
     resume
     delete all
     alter vpc dc = 0
     let tfrom = tnow + 5u
     let tnow = tnow + 10u
     stop when time = $&tfrom
-    let late = tfrom - 6p
-    stop when time > $&late
+    stop when time > $&tfrom
     resume
     delete all
     let first = length(time) - 1
+    if time[first] > tfrom + 1p
+      let first = first - 1
+    end
     stop when time = $&tnow
-    let late = tnow - 6p
-    stop when time > $&late
+    stop when time > $&tnow
     resume
     delete all
     let last = length(time) - 1
+    if time[last] > tnow + 1p
+      let last = last - 1
+    end
     let outd = v(outp) - v(outn)
     let outc = (v(outp) + v(outn))/2
     let span = time[first+1,last] - time[first,last-1]
     let meand = mean((outd[first+1,last] + outd[first,last-1])*span)*length(span)/2/(time[last] - time[first])
     let meanc = mean((outc[first+1,last] + outc[first,last-1])*span)*length(span)/2/(time[last] - time[first])
-    if (abs(time[first] - tfrom) > 6p) | (abs(time[last] - tnow) > 6p)
-      echo "psrr: a window edge at $&tfrom or $&tnow is more than 6 ps from its time point"
+    if (abs(time[first] - tfrom) > 5p) | (abs(time[last] - tnow) > 5p)
+      echo "psrr: a window edge at $&tfrom or $&tnow lies more than 5 ps from a time point"
       quit 1
     end
     let vdd_error = v(vdd)[first] - vdd_nominal - swing*vdd_shift

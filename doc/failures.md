@@ -605,9 +605,15 @@ a chance of about 5 ps in 100 ns, about one run in fifteen meets it; the
 averager's new layout moved this run's steps onto it.
 
 Each stop in the benches that read windows (cal, cmrr, psrr, step_tail,
-null_sweep, agree) now has a second stop, `stop when time >` the edge less
-6 ps, which fires on the point that dropped the breakpoint, and `delete
-all` after the resume clears both. The window check allows each edge to
-lie up to 6 ps from its time, which changes a mean over 5 us by at most
-2.4e-6 of the ripple, under 2 nV at the input. The copy of the failed
-run with the second stops finished in the normal time.
+null_sweep, agree) now has a second stop, `stop when time >` the same
+time, which fires on the first point past it, and `delete all` after the
+resume clears both, since a stop stays armed once it has fired. A window
+edge that was passed so is taken at the point before it, which lies within
+5 ps, and the window check allows each edge 5 ps from its time instead of
+1 ps. Over 5 us that moves a mean by at most 2e-6 of the ripple, under 2 nV
+at the input. A first try with the second stop 6 ps before the edge stopped
+5.4 ps early wherever that stop was written out in full, because such a
+stop sets a breakpoint of its own, and `$&` writes a time with six digits
+only, which put the second stop of every window edge on the edge itself.
+The copy of the failed run with the second stops finished in the normal
+time, its passed edge taken 3.96 ps early.
