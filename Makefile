@@ -92,7 +92,7 @@ build/layout/%_merged.spice: build/layout/%.gds build/layout/%.spice layout/extr
 # blocks without transistors skip the finger merge
 PASSIVE := shaper outlpf averager
 $(foreach block,$(PASSIVE),build/layout/$(block)_merged.spice): build/layout/%_merged.spice: \
-  build/layout/%.gds build/layout/%.spice layout/extract.toml scripts/merge_series.py
+  build/layout/%.gds build/layout/%.spice layout/extract.toml scripts/merge_fingers.py scripts/merge_series.py
 	signoff extract layout/extract.toml $*
 	python3 scripts/merge_series.py build/extracted/$*.spice $@ $(SMALL_C)
 

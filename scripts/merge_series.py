@@ -22,36 +22,14 @@ are about 1 % of a segment, so rppd chains stay as drawn.
     python3 scripts/merge_series.py IN.spice OUT.spice [--drop-below FARAD]
 """
 
-import re
 import sys
+
+# the netlist reading that merge_fingers.py, beside this script, does too
+from merge_fingers import NetlistError, join_continuations, number
 
 RESISTORS  = ("rhigh", "rppd", "rsil")
 MERGED     = ("rhigh",)
 CAPACITORS = ("cap_cmim",)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        raise NetlistError("not a number: %r" % text)
-    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
-
-
-def join_continuations(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line with nothing before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def split_device(fields):
