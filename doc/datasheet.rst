@@ -115,16 +115,18 @@ without PGOOD, DONE and SAT, and takes CAL and CODE as inputs.
 =============================
 
 The characteristics over the corners are listed in the following table.
-Every figure comes from the .ci/run of commit c0c22c8 (``signoff run`` on
-signoff/catchop.toml, signoff/amp.toml and signoff/chopper_in.toml), unless
-the row says otherwise. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
-3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 85 C, best-case
-passives), and VDDD is 1.2, 1.08 and 1.32 V. The source column says whether
-a figure comes from the channel on transistors with the amplifier and the
-modulator as extracted layouts and every other block as its schematic
-(mixed), from a drawn block's extracted layout alone (extracted), from the
-real-number model with parameters from block runs at the same corner
-(model), or from the logic. Offsets are magnitudes, with mixed signs.
+Every figure comes from the .ci/run of commit 413cda7 (``signoff run`` on
+signoff/catchop.toml and the eight configurations of the drawn blocks),
+unless the row says otherwise. The corners are typical (tt, 3.3 V, 27 C),
+slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 85 C,
+best-case passives), and VDDD is 1.2, 1.08 and 1.32 V. The source column
+says whether a figure comes from the channel on transistors with the eight
+drawn blocks (amplifier, input modulator, servo, bias, shaper, demodulator,
+output low-pass and averager) as extracted layouts and every other block as
+its schematic (mixed), from a drawn block's extracted layout alone
+(extracted), from the real-number model with parameters from block runs at
+the same corner (model), or from the logic. Offsets are magnitudes, with
+mixed signs.
 
 .. list-table::
    :header-rows: 1
@@ -139,51 +141,51 @@ real-number model with parameters from block runs at the same corner
      - Source
    * - Residual input offset after calibration
      - 4.3 kOhm, 3 mismatch samples at each corner
-     - 0.001
-     - 0.008 to 0.195
-     - 0.232
+     - 0.025
+     - 0.050 to 0.252
+     - 0.512
      - uV
      - mixed, cal
    * - Residual input offset after calibration
      - 2 kOhm and 8 kOhm, 3 samples each, tt
-     - 0.019
+     - 0.024
      -
-     - 0.343
+     - 0.264
      - uV
      - mixed, cal
    * - Input offset at code 12, nominal devices
      - 4.3 kOhm
-     - 0.008
-     - 0.034
-     - 0.098
+     - 0.004
+     - 0.004
+     - 0.065
      - uV
      - mixed, cal
    * - Gain from +-10 mV steps at the calibrated code
      - 4.3 kOhm, nominal devices
-     - 25.93
-     - 26.00
-     - 26.05
+     - 25.92
+     - 25.99
+     - 26.04
      - dB
      - mixed, cal
    * - Gain of a 10 mV, 5 kHz tone at code 12
      - nominal devices
      - 25.86
-     - 25.94
+     - 25.93
      - 25.99
      - dB
      - mixed, channel
    * - -3 dB bandwidth
      - code 12, seven tones
-     - 64.5
-     - 75.9
-     - 87.3
+     - 63.7
+     - 75.1
+     - 86.2
      - kHz
      - mixed, bw
    * - Input noise density, 20 Hz to 20 kHz
      - .noise estimate in one chopper phase
      - 14.1
      - 15.8
-     - 17.1
+     - 17.2
      - nV/rtHz
      - mixed, noise
    * - Supply current without the bridge
@@ -195,16 +197,16 @@ real-number model with parameters from block runs at the same corner
      - mixed, supply
    * - CMRR, quasi-static
      - nominal devices
-     - 134.9
-     - 154.3
+     - 130.4
+     - 149.0
      -
      - dB
      - mixed, cmrr
    * - CMRR with mismatch
      - 3 samples, tt
-     - 129.2
-     - 133.6
-     - 134.4
+     - 126.6
+     - 129.9
+     - 141.5
      - dB
      - mixed, cmrr
    * - Start-up from a 10 us supply ramp or rail-clamped outputs
@@ -230,11 +232,11 @@ real-number model with parameters from block runs at the same corner
      - extracted, amp_loop
    * - Phase margin, bridge servo
      - 3 pF on each bridge node
-     - 69.4
-     - 75.1
-     - 81.1
+     - 69.1
+     - 74.8
+     - 80.9
      - deg
-     - schematic, servo_loop
+     - mixed, servo_loop
    * - Modulator on-resistance, 2 Ron
      -
      - 73.5
@@ -251,9 +253,9 @@ real-number model with parameters from block runs at the same corner
      - schematic, delay_line
    * - Comparator offset at its input
      - 3 mismatch samples, tt
-     - -64.0
+     - -66.9
      -
-     - 48.3
+     - -9.3
      - uV
      - schematic, comparator
    * - Calibration time, PGOOD to DONE
@@ -273,8 +275,8 @@ real-number model with parameters from block runs at the same corner
    * - THD, 1 kHz, 20 mV peak, code 12
      -
      -
-     - -87.2
-     - -83.8
+     - -87.0
+     - -83.7
      - dBc
      - model, thd
    * - THD, 1 kHz, 20 mV peak, code 12
@@ -287,8 +289,8 @@ real-number model with parameters from block runs at the same corner
    * - Output ripple, peak to peak
      - found code, no input, 3 samples at each corner, section 3.2
      - 2.1
-     - 2.5 to 27.6
-     - 31.7
+     - 2.5 to 27.3
+     - 31.3
      - mV
      - mixed, cal
    * - PSRR of the offset, VDD and VDDD
@@ -308,7 +310,7 @@ real-number model with parameters from block runs at the same corner
    * - Model error on the CAL-mode offset, codes 8 to 16
      - over the larger of 5 uV and 10%, tt
      -
-     - 0.29
+     - 0.33
      -
      -
      - model against mixed, agree
@@ -398,8 +400,8 @@ devices and the same HD3 within 0.2 dB.
      - -90.0
      - -82.0
 
-The model gives -87.2, -83.8 and -87.3 dBc at typical, slow and fast for
-20 mV peak on nominal devices (thd bench, .ci/run of c0c22c8). Its cubic
+The model gives -87.0, -83.7 and -87.3 dBc at typical, slow and fast for
+20 mV peak on nominal devices (thd bench, .ci/run of 413cda7). Its cubic
 term comes from chopped DC levels through the modulator, the amplifier and
 the shaper, demodulated at the delay of code 12 (benches/model/chop.sp):
 the amplifier settles from a step of twice the signal at every chopping
@@ -418,7 +420,7 @@ a 200 kHz square wave that the output low-pass passes. The differential
 ripple at the output, read over one period at the found code with no input,
 is listed in the following table beside the DDA output offset of the same
 period (cal bench, 4.3 kOhm, the three mismatch samples of the sign-off,
-.ci/run of c0c22c8). The 200 kHz amplitude is the peak of the fundamental
+.ci/run of 413cda7). The 200 kHz amplitude is the peak of the fundamental
 over that period. No limit is set, and the ripple stays at about 0.9 to 1.2
 times the DDA output offset.
 
@@ -433,49 +435,49 @@ times the DDA output offset.
      - DDA output offset (mV)
    * - tt
      - 1
-     - 2.52
-     - 1.06
+     - 2.50
+     - 1.05
      - -2.42
    * - tt
      - 2
-     - 27.60
-     - 11.63
-     - +26.45
+     - 27.27
+     - 11.48
+     - +26.42
    * - tt
      - 3
-     - 20.11
-     - 8.47
-     - -19.28
+     - 19.83
+     - 8.35
+     - -19.23
    * - slow
      - 1
-     - 2.08
-     - 0.87
-     - -2.27
+     - 2.06
+     - 0.86
+     - -2.28
    * - slow
      - 2
-     - 23.99
-     - 10.00
-     - +26.22
+     - 23.69
+     - 9.87
+     - +26.20
    * - slow
      - 3
-     - 18.32
-     - 7.64
-     - -20.03
+     - 18.06
+     - 7.52
+     - -19.98
    * - fast
      - 1
-     - 2.92
-     - 1.24
-     - -2.45
+     - 2.89
+     - 1.23
+     - -2.46
    * - fast
      - 2
-     - 31.72
-     - 13.56
-     - +26.68
+     - 31.34
+     - 13.38
+     - +26.65
    * - fast
      - 3
-     - 22.13
-     - 9.46
-     - -18.61
+     - 21.83
+     - 9.31
+     - -18.57
 
 On nominal devices the ripple is 0.014 to 0.030 mV peak to peak.
 
@@ -654,9 +656,10 @@ no periodic noise analysis.
 6. Layout
 =========
 
-The amplifier and the input modulator are drawn and signed off with DRC,
-LVS and extraction (signoff/amp.toml, signoff/chopper_in.toml). Their areas
-are listed in the following table.
+Eight of the fifteen leaves are drawn and signed off with DRC, LVS and
+extraction, each in its own configuration (signoff/amp.toml and the seven
+beside it), and the channel simulates their extracted netlists. Their areas
+and matching are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -673,14 +676,109 @@ are listed in the following table.
      - 6,750 um2
      - four gates and both pilot capacitors placed symmetrically, VSS shields
        beside the internal nodes
+   * - servo
+     - 20,441 um2
+     - mirror units interdigitated with dummies at the row ends, the sense
+       halves on one centroid
+   * - bias
+     - 4,363 um2
+     - mirror units side by side between dummy units
+   * - shaper
+     - 14,343 um2
+     - rppd segments P N N P P N N P with end dummies, capacitor units in
+       P N N P columns, both sides on one centroid
+   * - chopper_out
+     - 685 um2
+     - the INN gates a mirror image of the INP gates
+   * - outlpf
+     - 58,484 um2
+     - as the shaper, 20 capacitor units a side
+   * - averager
+     - 53,863 um2
+     - rhigh segments of both sides interleaved with end dummies, a 4 x 4
+       capacitor array in which each net's units share one centroid
+
+Each drawn block has one row of its own, from a short bench of the block
+alone, in its own configuration. Its figures at typical, slow and fast are
+listed in the following table, on the schematic (``signoff sim
+signoff/NAME.toml BENCH --schematic --samples 0``, nominal devices, on
+commits 20d9438 and 3c52eb4, whose schematics are the same) and on the
+extracted layout (the .ci/run of 413cda7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 16 26 26
+
+   * - Block
+     - Row
+     - Limit
+     - Schematic tt / slow / fast
+     - Extracted tt / slow / fast
+   * - amp
+     - amp_pm_dm
+     - >= 60 deg
+     - 82.5 / 83.2 / 81.8
+     - 81.3 / 82.0 / 80.5
+   * - chopper_in
+     - modulator_ron
+     - <= 150 Ohm
+     - 89.4 / 138.6 / 70.9
+     - 91.9 / 141.2 / 73.5
+   * - servo
+     - servo_pm
+     - >= 45 deg
+     - 75.0 / 81.0 / 69.3
+     - 74.5 / 80.5 / 68.7
+   * - bias
+     - bias_output
+     - 7.5 to 12.5 uA
+     - 10.14 / 10.09 / 10.18
+     - 10.14 / 10.09 / 10.18
+   * - shaper
+     - shaper_tau
+     - 50 to 80 ns
+     - 60.4 / 72.3 / 49.5
+     - 61.8 / 73.9 / 50.7
+   * - chopper_out
+     - demodulator_ron
+     - <= 1390 Ohm
+     - 1082 / 1320 / 806
+     - 1082 / 1320 / 806
+   * - outlpf
+     - outlpf_pole
+     - >= 80 kHz
+     - 95.1 / 81.4 / 112.6
+     - 93.9 / 80.4 / 111.1
+   * - averager
+     - averager_pole
+     - >= 3.2 kHz
+     - 2.84 / 1.79 / 4.78
+     - 2.82 / 1.78 / 4.74
+
+The averager's row is unmet at every corner and stands in signoff/pending
+(section 7). The shaper's schematic misses 50 ns at fast by 0.5 ns, and its
+drawn block, with the wiring capacitance, meets it.
 
 .. image:: amp_layout.png
 
 .. image:: chopper_in_layout.png
 
-The other blocks are schematics with estimated wire loads, and the search
-logic has been through the stock OpenROAD flow only as a check of its timing
-and routing. No layout of the whole channel exists.
+.. image:: servo_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: shaper_layout.png
+
+.. image:: chopper_out_layout.png
+
+.. image:: outlpf_layout.png
+
+.. image:: averager_layout.png
+
+The delay line, phase generator, level shifters, preamplifier and latch are
+schematics with estimated wire loads, and the search logic has been through
+the stock OpenROAD flow only as a check of its timing and routing. No layout
+of the whole channel exists.
 
 7. Open items
 =============
@@ -688,8 +786,8 @@ and routing. No layout of the whole channel exists.
 The following items are open.
 
 - The planted fault servo_no_nulling (the servo's Miller capacitor tied past
-  its nulling resistor) is not caught, because the servo keeps 48.7 to
-  52.5 deg of phase margin without that resistor. It stands in
+  its nulling resistor) is not caught, because the drawn servo keeps 48.2
+  to 52.2 deg of phase margin without that resistor. It stands in
   signoff/pending as a listed miss.
 - The model's THD is 4.2 to 5.2 dB better than the transistors' at typical
   and fast, because the averager's load adds distortion through a mechanism
@@ -697,4 +795,7 @@ The following items are open.
   ripple.
 - The full calibration on transistors ran at typical on two mismatch samples
   only.
-- Only the amplifier and the modulator are drawn.
+- Eight of the fifteen leaves are drawn.
+- The averager's lower pole is 2.82, 1.78 and 4.74 kHz at typical, slow and
+  fast, under the 3.2 kHz that the calibration's wait of 320 us a bit takes
+  (doc/failures.md, 31). It stands in signoff/pending.

@@ -240,6 +240,34 @@ The findings and their present coverage are listed in the following table.
        all. Outline and pins are unchanged.
      - Couplings in build/extracted/chopper_in.spice; offset rows on the
        extracted netlists.
+   * - L2
+     - The calibration's wait of 320 us a bit is 6.6 time constants of a
+       3.2 kHz pole, but the averager's two sections load each other, and
+       the ladder's lower pole is 2.82, 1.78 and 4.74 kHz at typical, slow
+       and fast on the drawn block. At slow the wait is 3.6 time constants.
+     - minor
+     - No circuit change. Within the averager's 2% load on the output
+       low-pass, the 32 uV kT/C of its output capacitors and the
+       comparator's 200 uV budget for offset and ripple, no two-section
+       ladder reaches more than about 2.6 kHz at slow (doc/failures.md,
+       31). The averager_pole row of signoff/averager.toml stays unmet in
+       signoff/pending.
+     - averager_pole of signoff/averager.toml; the search rows of the cal
+       bench at every corner and sample.
+   * - L3
+     - The first drawn averager coupled each half's middle node to the other
+       half's output, 14.6 and 12.6 fF, through M3 risers side by side and
+       a bus beside the other half's bus: an inverted feed-forward, a zero
+       near 2.6 MHz, and a 0.2% P to N difference of the poles. The model's
+       two-pole fit missed it by 25% and stopped the model benches.
+     - minor
+     - VSS shields between the halves' risers and lines, buses beside their
+       own half only; the couplings fell to 8.3 and 8.1 fF and the pole
+       difference to 0.011%. The model fits the averager up to the chopping
+       frequency, the highest that it holds (doc/failures.md, 33).
+     - averager_pole_match of signoff/averager.toml; cal_time and
+       model_agreement of signoff/catchop.toml, whose model benches stop
+       above a misfit of 1%.
    * - 16
      - One-period means of the output taken with ``meas tran avg``, whose
        window start fell between time points, erred by about 1% of the
@@ -274,7 +302,7 @@ The findings and their present coverage are listed in the following table.
        on every run. No limit is set; a ripple reduction loop is a later
        change of the architecture.
      - cal bench on the three samples of every corner, datasheet
-       section 3.2 (.ci/run of c0c22c8): 2.1 to 31.7 mV peak to peak for DDA
+       section 3.2 (.ci/run of 413cda7): 2.1 to 31.3 mV peak to peak for DDA
        offsets of 2.3 to 26.7 mV.
    * - 19
      - A later search start and exact reads add CPU to a run that already
@@ -283,18 +311,34 @@ The findings and their present coverage are listed in the following table.
      - blocker
      - The averager's slow start-up state is preset rather than simulated
        (5 us more warm-up instead of some 50 us), and reads cost no extra
-       simulated time. Each bench's share is given in the README.
-     - README, section 6.
+       simulated time. Each bench's share is given in the README. Each
+       drawn block's netlist was timed in the channel before it was
+       adopted. As drawn, the six blocks of the signal path, servo and bias
+       made the channel about a fifth slower, so rhigh segment chains are
+       merged and wiring capacitors under 0.1 fF dropped (doc/failures.md,
+       32), and the channel with eight blocks drawn costs what it cost with
+       two. The six new blocks' own sign-offs take about a CPU minute each
+       at most. The .ci/run of 413cda7 took 131.7 CPU minutes, that of
+       a4fc4d4 110.6.
+     - README, section 6 (the .ci/run of 413cda7).
    * - 20
      - The fixture and benches name device-internal nodes of leaves that are
        to be drawn (the averager's and the output low-pass's capacitor
        plates, xavg.mp, xpre.b1p, xdelay.r, t1, h3, h4), which an extracted
        netlist would not have.
      - blocker
-     - Open. Belongs to the drawing of those leaves: the benches are to name
-       only labelled nets, and the build is to fail when an extracted
-       netlist lacks one.
-     - Not covered yet; no leaf that a bench names inside has been drawn.
+     - The decks name only labelled nets. The .ic on the capacitor plates
+       became .ic on the labelled nets MP, MN, VAP, VAN, OUTP and OUTN, with
+       a 10 ns precharge in the fixture (BPC1 to BPC6) that charges the
+       capacitors behind them. scripts/check_names.py, run by ``make
+       layouts``, follows every hierarchical name in the benches, the model
+       decks and spice/ through the instances to the netlist that the
+       channel simulates, extracted for a drawn block, and fails on a
+       missing net or a device's inner node.
+     - ``make layouts`` in the .ci/run of 413cda7 (every named net found in
+       34 decks, with the averager and the output low-pass drawn);
+       tests/test_check_names.py. xpre.b1p and the delay line's nets are
+       checked against the schematics until those leaves are drawn.
    * - 21
      - A found-code row that requires the last code with a positive CAL
        output fails a working comparator, whose offset (-64 to +48 uV on
@@ -316,6 +360,17 @@ The findings and their present coverage are listed in the following table.
        typical, 2.18 at fast, 2.37 at slow). Preset levels are set as a
        difference from a round base, since ``alter`` takes six digits.
      - review-settle (section 3.4).
+   * - 23
+     - Once the servo is drawn, servo_small_miller and servo_no_nulling
+       patch only the schematic, so servo_pm runs on the unchanged
+       extraction and the caught fault becomes an unlisted miss.
+     - major
+     - Each servo fault patches layout/servo.tcl as well as cells/servo.sch,
+       and the fault check builds it with ``make netlists layouts``, so
+       servo_pm runs on the faulty extraction.
+     - Faults check of signoff/catchop.toml in the .ci/run of 413cda7:
+       servo_small_miller caught at 17.7, 21.7 and 14.1 deg (tt, slow,
+       fast), servo_no_nulling a listed miss at 50.3, 52.2 and 48.2 deg.
    * - 24
      - The datasheet's THD was the model's (-110 dBc), whose only odd term
        was the DDA's cubic from its DC sweep, while the channel on
